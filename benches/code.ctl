@@ -1,0 +1,12 @@
+* Set the code pins to code_i, code_q (sign-magnitude, high = supply)
+let pin_high = @vsupply[dc]
+let mag_i = abs(code_i)
+let mag_q = abs(code_q)
+alter vcode_i_sign dc = pin_high * (code_i lt 0)
+alter vcode_i_mag2 dc = pin_high * (mag_i ge 4)
+alter vcode_i_mag1 dc = pin_high * ((mag_i - 4 * (mag_i ge 4)) ge 2)
+alter vcode_i_mag0 dc = pin_high * (mag_i - 4 * (mag_i ge 4) - 2 * ((mag_i - 4 * (mag_i ge 4)) ge 2))
+alter vcode_q_sign dc = pin_high * (code_q lt 0)
+alter vcode_q_mag2 dc = pin_high * (mag_q ge 4)
+alter vcode_q_mag1 dc = pin_high * ((mag_q - 4 * (mag_q ge 4)) ge 2)
+alter vcode_q_mag0 dc = pin_high * (mag_q - 4 * (mag_q ge 4) - 2 * ((mag_q - 4 * (mag_q ge 4)) ge 2))

@@ -1,0 +1,52 @@
+Rubiqa input 1 dB compression at 60 GHz, 0 degree state
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/codes_dc.spice
+
+vsupply vcc 0 dc {vdd}
+iref_bench vcc iref dc 100u
+.param amplitude = 10m
+vsource source 0 dc 0 sin(0 {amplitude} 60G 0)
+rsource source rf_in 50
+rload out_p out_n 100
+
+.control
+set wr_singlescale
+set wr_vecnames
+let code_i = 7
+let code_q = 0
+
+* Raise the input in 1 dB steps from -30 dBm. Stop at the first level past
+* 1 dB compression and never above -5 dBm, because an input transistor driven
+* into cut-off stalls the self-heating model.
+let level = -30
+let first_gain = 0
+let compression = 0
+while (compression lt 1) and (level le -5)
+  let amplitude = sqrt(8 * 50 * 1e-3 * 10^(level / 10))
+  alterparam amplitude = $&amplitude
+  reset
+  .include $ROOT/benches/code.ctl
+  tran 1p 2n 0 1p
+  set step = "$&level"
+  wrdata p1db_{$step}.txt v(out_p) v(out_n)
+
+  * gain from the last 60 periods, only to decide when to stop
+  linearize v(out_p) v(out_n)
+  let output = v(out_p) - v(out_n)
+  let last = length(time) - 1
+  let first = last - 1000
+  let window = output[first, last - 1]
+  let clock = time[first, last - 1]
+  let in_phase = mean(window * cos(2 * pi * 60e9 * clock))
+  let quadrature = mean(window * sin(2 * pi * 60e9 * clock))
+  let gain = 20 * log10(2 * sqrt(in_phase^2 + quadrature^2) / amplitude)
+  if level eq -30
+    let first_gain = gain
+  end
+  let compression = first_gain - gain
+  echo "level $&level dBm, gain $&gain dB, compression $&compression dB"
+  echo "$&level" >> p1db_levels.txt
+  let level = level + 1
+end
+.endc
+.end

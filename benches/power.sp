@@ -1,0 +1,19 @@
+Rubiqa supply power, settled
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/codes_dc.spice
+
+vsupply vcc 0 dc {vdd}
+iref_bench vcc iref dc 100u
+rsource rf_in 0 50
+rload out_p out_n 100
+
+.control
+set wr_singlescale
+set wr_vecnames
+let code_i = 7
+let code_q = 0
+.include $ROOT/benches/code.ctl
+tran 5p 5n
+wrdata power.txt i(vsupply) v(vcc)
+.endc
+.end

@@ -1,0 +1,133 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and what was changed. The runs named here
+are development decks at the corner given, unless a testbench is named.
+
+Input pair starved by the base bias
+-----------------------------------
+
+In the first interpolator bench the input-pair emitters sat at 0.04 V. The
+base-bias replica subtracted the quad's VBE as well as the diode's, so the base
+was one VBE too low. The input transistor and a quad unit run at the same
+current density, so their VBEs cancel, and the base voltage is now
+vcc − V_pd − I_q·R_q − 0.8 V.
+
+Quad barely steering with short diode legs
+------------------------------------------
+
+With a 361 Ω leg on each diode unit, the quad's emitter resistors held the
+code-7 split near 0.64 and the gain at code 7 was −13 dB (slow_hot). The
+diode legs must carry the same I·R drop as the quad, scaled by the current
+ratio, before the quad follows the DAC. A 1.94 kΩ leg doubled the gain.
+
+VGA input far from the planned impedance
+----------------------------------------
+
+The hybrid was first sized for the planned VGA input of 55 − j231 Ω. The
+simulated input of an Nx = 8 pair at 3 mA with 20 Ω degeneration is
+11.8 − j90 Ω at 60 GHz (typical), so the hybrid was rebuilt on the simulated
+value with Zh = 19.5 Ω and a series match inductor of 249 pH at each port.
+
+Mixed high-pass and low-pass hybrid
+-----------------------------------
+
+A branch-line hybrid with capacitive arms needs fewer inductors and lost
+0.8 dB less, but loss in the inductor arms only gave ±2 dB of amplitude slope
+and 8° of quadrature error. The all-low-pass form replaced it.
+
+Bias feed at the base node
+--------------------------
+
+A 5 kΩ feed resistor at the base node costs about 0.8 dB, because the base's
+parallel-equivalent input resistance is near 700 Ω. The feed was moved ahead
+of the match inductor, where the impedance is near 20 Ω, and costs 0.03 dB.
+
+Source temperature in the noise testbench
+-----------------------------------------
+
+The first noise testbench held its 50 Ω source at 290 K with the resistor's
+instance parameter temp = 16.85. On the matched attenuator of the known-answer
+case it read 8.04 dB for a 7.66 dB loss, because the source then made the noise
+of about 317 K. The source is now noiseless and its 290 K noise is added in the
+figure, F = 1 + N_in/(4kT0·Rs). The attenuator itself is held at 290 K with
+dtemp, which ngspice honours.
+
+Negative codes in the state table
+---------------------------------
+
+The first sparam run read a code table of the wrong length, because ngspice's
+compose reads "0 -3" as a difference. Negative entries are bracketed.
+
+Input amplitude of the compression sweep
+----------------------------------------
+
+Altering the sine's coefficients with alter @vsource[sin] also wrote them into
+the source's pulse coefficients (ngspice's show command lists both), so the
+source's waveform could not be trusted. The amplitude is now a parameter
+changed with alterparam and reset.
+
+Insertion phase moving with the code
+------------------------------------
+
+With 80 Ω on every quad unit (20 Ω a transistor), the 60 GHz insertion phase of
+the I VGA moved 11° over the nominal magnitudes 3 to 7 and 14.6° over all codes
+(typical). The input transistor's collector node sees the two quad halves in
+parallel, and with large emitter resistors that impedance rises from about
+23 Ω to 37 Ω as the quad steers, which moves the node's pole. With 12.5 Ω units
+and 790 Ω legs the spread over 3 to 7 is 1.7°, and the law error fell from
+0.53 to 0.21 LSB, because a smaller quad resistance also bends the law less.
+
+S-shaped gain law
+-----------------
+
+With the large quad emitter resistors no single leg value made the law
+straight: the best, 1.94 kΩ, left 0.53 LSB at typical and 0.95 LSB at slow_hot,
+expansive at low codes and compressive near full scale. Smaller quad resistors
+fixed it (see above).
+
+Dead bias at the first operating point
+--------------------------------------
+
+The first sparam run found no output in the states with a code of +7. The
+first Newton solve from zero ran the reference pin to −462 V and settled on a
+state with every bias current off, and the later states, which start from the
+previous solution, escaped it. The testbenches now start Newton from the
+typical operating point of the current netlists (``scripts/seed.py``).
+
+Slow bias start-up
+------------------
+
+The first bias cell needed about 30 ns from power-on, because the 100 µA
+reference charged about 1.8 pF of DAC unit gates, and at 10 ns the tails were
+at 24 to 43 % of their current. The function testbench, which starts its states
+10 ns after power-on, found 5 of 16 states in their bins. The DAC's half-unit
+sinks were cut to 4u/1u, the reference is buffered by a 400 µA copy with
+cascodes, and every bias output now settles within 8 ns at every corner, for
+1.35 mA more supply current.
+
+Code-step glitch of the DAC
+---------------------------
+
+The code pins' edges coupled through the switch gates into the reference
+lines, which bounced 250 to 470 mV, and the output needed 1.7 ns to come within
+0.5 LSB. The sign path also starved at code 0. The fixed unit now always flows
+through a sign pair, the pin-side magnitude switches are half as wide, and the
+references are fed harder and bypassed. The output is within 0.12 LSB 0.5 ns
+after an edge at typical and within 0.31 LSB at fast_hot.
+
+Replica off the real leg
+------------------------
+
+The first replica for the input-pair base used a placeholder leg of 400 Ω, while
+the predistortion leg was 1.94 kΩ and later 790 Ω, which would have moved the
+input-pair VCE by up to 77 mV. The replica now uses the predistortion cell's own
+leg and the quad's 12.5 Ω drop scaled to its current.
+
+Reference mirror tracking the supply
+------------------------------------
+
+Feeding the DAC's gate reference from a fast PMOS mirror first gave a DAC total
+of −2.5 to +4.4 % across the corners, because the mirror's drains moved with
+vcc. Cascodes on bias stacks fed from vcc, not from the mirror, brought it to
+−0.4 to −0.8 % without a feedback loop.

@@ -1,0 +1,126 @@
+"""Operating-point seed for the testbenches, from the typical corner.
+
+The first operating point from zero can drive the HBT thermal network to NaN
+at the fast corners with mismatch, and ngspice then falls back to a transient
+operating point that stalls at zero collector current. The testbenches start
+Newton from this typical solution instead, with .nodeset lines, which guide the
+first iterations only and do not change the solution.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+CELLS = ("balun", "hybrid", "interpolator", "predistortion", "dac", "bias")
+LIBRARIES = (
+    ("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
+    ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt"),
+)
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class SeedError(RuntimeError):
+    """Raised when the seed cannot be made."""
+
+
+def cell_netlist(path):
+    """An xschem leaf netlist with its .subckt and .ends lines restored."""
+    text = Path(path).read_text()
+    text = re.sub(r"^\*\*\.subckt", ".subckt", text, flags=re.M)
+    text = re.sub(r"^\*\*\.ends", ".ends", text, flags=re.M)
+    return re.sub(r"^\.end\s*$", "", text, flags=re.M)
+
+
+def seed_deck(root, kit):
+    models = Path(kit) / "libs.tech" / "ngspice" / "models"
+    lines = ["Operating-point seed, typical corner"]
+    lines += [f".lib {models / name} {section}" for name, section in LIBRARIES]
+    lines += [".option method=gear reltol=1e-4", ".temp 25", ".param vdd=3.3"]
+    lines += [f".include {root / 'build' / 'benches' / 'seed_cells.spice'}"]
+    lines += [f".include {root / 'spice' / 'inductor.spice'}"]
+    lines += [f".include {root / 'benches' / 'fixture.spice'}", f".include {root / 'benches' / 'codes_dc.spice'}"]
+    lines += ["vsupply vcc 0 dc {vdd}", "iref_bench vcc iref dc 100u", "rsource rf_in 0 50", "rload out_p out_n 100"]
+    lines += [".control", "let k = 0", f".include {root / 'benches' / 'state.ctl'}", "op",
+              "print all > seed_op.txt", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def nodeset_lines(operating_point):
+    """.nodeset lines for every node voltage of a 'print all' dump."""
+    lines = []
+    for line in operating_point.splitlines():
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            if line.strip():
+                raise SeedError(f"unreadable line in the operating point: {line!r}")
+            continue
+        name, value = match.groups()
+        if "#" in name:
+            continue
+        lines.append(f".nodeset v({name})={float(value):.6g}")
+    if not lines:
+        raise SeedError("the operating point holds no node voltage")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--root", default=".", help="project folder")
+    parser.add_argument("--output", required=True, help="nodeset file for decks with the rubiqa fixture")
+    parser.add_argument("--block-output", required=True,
+                        help="the same nodes seen from a block testbench, without the xdut level")
+    args = parser.parse_args(argv)
+    root = Path(args.root).resolve()
+    kit_root = os.environ.get("PDK_ROOT")
+    if not kit_root:
+        print("seed: PDK_ROOT is not set", file=sys.stderr)
+        return 1
+    kit = Path(kit_root) / "ihp-sg13g2"
+
+    # Restore the leaf netlists as subcircuits
+    bench_folder = root / "build" / "benches"
+    bench_folder.mkdir(parents=True, exist_ok=True)
+    cells = []
+    for cell in CELLS:
+        path = root / "build" / "netlist" / f"{cell}.spice"
+        if not path.is_file():
+            print(f"seed: {path} is missing", file=sys.stderr)
+            return 1
+        cells.append(cell_netlist(path))
+    (bench_folder / "seed_cells.spice").write_text("\n".join(cells))
+
+    # Solve the typical operating point from gmin stepping, once, with the
+    # fixture's own seed emptied
+    header = "* Operating-point seed from the typical corner, written by scripts/seed.py\n"
+    Path(args.output).write_text(header)
+    with tempfile.TemporaryDirectory() as folder:
+        init = [f"osdi {kit / 'libs.tech' / 'ngspice' / 'osdi' / name}" for name in OSDI]
+        Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "\n".join(init) + "\n")
+        Path(folder, "seed.sp").write_text(seed_deck(root, kit))
+        print("seed: solving the typical operating point")
+        run = subprocess.run(["ngspice", "-b", "seed.sp"], cwd=folder, capture_output=True, text=True,
+                             env={**os.environ, "ROOT": str(root)}, timeout=600)
+        dump = Path(folder, "seed_op.txt")
+        if run.returncode != 0 or not dump.is_file() or "solution failed" in run.stdout + run.stderr:
+            print("seed: the typical operating point failed\n" + run.stdout[-2000:] + run.stderr[-2000:],
+                  file=sys.stderr)
+            return 1
+        try:
+            lines = nodeset_lines(dump.read_text())
+        except SeedError as error:
+            print(f"seed: {error}", file=sys.stderr)
+            return 1
+
+    Path(args.output).write_text(header + "\n".join(lines) + "\n")
+    block = [line.replace("v(xdut.", "v(") for line in lines if "v(xdut." in line]
+    Path(args.block_output).write_text(header + "\n".join(block) + "\n")
+    print(f"seed: wrote {len(lines)} nodes to {args.output} and {len(block)} to {args.block_output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,40 @@
+* Rubiqa phase shifter, top level
+
+.subckt rubiqa rf_in out_p out_n vcc gnd iref i_sign i_mag2 i_mag1 i_mag0 q_sign q_mag2 q_mag1 q_mag0
+
+* passive front end, outside the drawn core
+xbalun rf_in bal_p bal_n gnd balun
+xhybrid bal_p bal_n vga_ip vga_in vga_qp vga_qn vbin gnd hybrid
+
+* drawn core: both VGAs and the shared load
+xcore vga_ip vga_in vga_qp vga_qn out_p out_n pd_ip pd_in pd_qp pd_qn tail_i tail_q vcc gnd interpolator
+
+* gain control of the I and Q VGAs
+xpd_i vcc pd_ip pd_in gnd predistortion
+xpd_q vcc pd_qp pd_qn gnd predistortion
+xdac_i i_sign i_mag2 i_mag1 i_mag0 pd_ip pd_in vbn vref_sign vref_mag gnd dac
+xdac_q q_sign q_mag2 q_mag1 q_mag0 pd_qp pd_qn vbn vref_sign vref_mag gnd dac
+
+xbias iref vbn tail_i tail_q vbin vref_sign vref_mag vcc gnd bias
+
+* Estimated wire loads between the blocks. The RF nets are short runs on the
+* top metals; the DAC and bias nets cross the core and are longer.
+cw_bal_p bal_p gnd 8f
+cw_bal_n bal_n gnd 8f
+cw_vga_ip vga_ip gnd 6f
+cw_vga_in vga_in gnd 6f
+cw_vga_qp vga_qp gnd 6f
+cw_vga_qn vga_qn gnd 6f
+cw_out_p out_p gnd 15f
+cw_out_n out_n gnd 15f
+cw_pd_ip pd_ip gnd 12f
+cw_pd_in pd_in gnd 12f
+cw_pd_qp pd_qp gnd 12f
+cw_pd_qn pd_qn gnd 12f
+cw_tail_i tail_i gnd 5f
+cw_tail_q tail_q gnd 5f
+cw_vbin vbin gnd 10f
+cw_vbn vbn gnd 20f
+cw_vref_sign vref_sign gnd 10f
+cw_vref_mag vref_mag gnd 10f
+.ends rubiqa

@@ -1,0 +1,181 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import post
+import rfmeas
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write_wrdata(path, columns):
+    """Write columns as ngspice's wrdata does with wr_singlescale and wr_vecnames."""
+    names, data = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    rows = "\n".join(" ".join(f"{value:.10e}" for value in row) for row in np.array(data).T)
+    Path(path).write_text(" ".join(names) + "\n" + rows + "\n")
+
+
+def write_states(folder, pattern, s21, s11=None, frequency=(57e9, 60e9, 64e9)):
+    for k, row in enumerate(s21):
+        columns = {"frequency": np.array(frequency), "S_2_1": np.asarray(row, complex)}
+        if s11 is not None:
+            columns["S_1_1"] = np.asarray(s11[k], complex)
+        write_wrdata(Path(folder) / pattern.format(k=k), columns)
+
+
+def nominal_s21(frequencies=3):
+    codes = np.array(rfmeas.NOMINAL_CODES, float)
+    values = (codes[:, 0] + 1j * codes[:, 1]) / 7 * 0.5
+    return np.repeat(values[:, None], frequencies, axis=1)
+
+
+def test_sparam_figures_from_files(tmp_path):
+    s11 = np.full((16, 3), 0.2 + 0j)
+    s11[4, 2] = 0.4
+    write_states(tmp_path, "sparam_{k}.txt", nominal_s21(), s11)
+    figures = post.sparam(tmp_path)
+    assert figures["phase_rms_deg"] == pytest.approx(2.87, abs=0.01)
+    assert figures["gain_rms_db"] == pytest.approx(0.21, abs=0.01)
+    codes = np.array(rfmeas.NOMINAL_CODES, float)
+    expected = np.mean(20 * np.log10(np.hypot(codes[:, 0], codes[:, 1]) / 7 * 0.5))
+    assert figures["gain_mean_db"] == pytest.approx(expected)
+    assert figures["s11_max_db"] == pytest.approx(20 * np.log10(0.4))
+
+
+def test_sparam_fails_on_a_missing_state(tmp_path):
+    write_states(tmp_path, "sparam_{k}.txt", nominal_s21(), np.zeros((16, 3)))
+    (tmp_path / "sparam_9.txt").unlink()
+    with pytest.raises(post.DataError):
+        post.sparam(tmp_path)
+
+
+def test_garbled_wrdata_fails(tmp_path):
+    path = tmp_path / "sparam_0.txt"
+    path.write_text("frequency S_2_1 S_2_1\n6e10 0.5 oops\n")
+    with pytest.raises(post.DataError):
+        post.read_wrdata(path)
+    path.write_text("frequency S_2_1 S_2_1\n6e10 0.5\n")
+    with pytest.raises(post.DataError):
+        post.read_wrdata(path)
+
+
+def test_hybrid_quadrature_and_amplitude(tmp_path):
+    in_phase = np.full(3, 0.5 + 0j)
+    quadrature = 0.5 * np.exp(1j * np.radians([88.0, 90.0, 93.0])) * np.array([1.0, 1.0, 1.1])
+    write_states(tmp_path, "hybrid_{k}.txt", [in_phase, quadrature])
+    figures = post.hybrid(tmp_path)
+    assert figures["hybrid_quad_err_deg"] == pytest.approx(3.0)
+    assert figures["hybrid_amp_err_db"] == pytest.approx(20 * np.log10(1.1))
+    write_states(tmp_path, "hybrid_{k}.txt", [quadrature, in_phase])
+    assert post.hybrid(tmp_path)["hybrid_quad_err_deg"] > 170
+
+
+def test_noise_known_answer_reads_its_loss_and_catches_a_factor_of_two(tmp_path):
+    loss = (np.sqrt(2) + 1) ** 2
+    # output per volt of EMF of the matched pad, and the input noise of a pad at 290 K
+    vout = np.sqrt(1 / loss * 100 / (4 * 50))
+    source_noise = 4 * rfmeas.BOLTZMANN * 290 * 50
+    inoise = np.sqrt((loss - 1) * source_noise)
+    write_wrdata(tmp_path / "known_0.txt", {"frequency": [60e9], "vout": np.array([vout + 0j])})
+    write_wrdata(tmp_path / "noise_0.txt", {"frequency": [60e9], "inoise_spectrum": [inoise],
+                                            "onoise_spectrum": [1e-9]})
+    figures = post.noise_known(tmp_path)
+    assert figures["known_loss_db"] == pytest.approx(7.656, abs=1e-3)
+    assert figures["known_error_db"] < 1e-6
+    write_wrdata(tmp_path / "noise_0.txt", {"frequency": [60e9], "inoise_spectrum": [inoise * np.sqrt(2)],
+                                            "onoise_spectrum": [1e-9]})
+    assert post.noise_known(tmp_path)["known_error_db"] > 0.1
+
+
+def test_vga_law_from_files(tmp_path):
+    frequency = (59e9, 60e9, 61e9)
+    rows = [np.full(3, code / 7 * 0.4 + 0j) for code in range(-7, 8)]
+    rows[7 + 2] = np.full(3, 2.5 / 7 * 0.4 + 0j)
+    for k, row in enumerate(rows):
+        write_wrdata(tmp_path / f"law_{k}.txt", {"frequency": np.array(frequency), "S_2_1": row})
+    rows[7] = np.full(3, 0.01 + 0j)
+    write_wrdata(tmp_path / "law_7.txt", {"frequency": np.array(frequency), "S_2_1": rows[7]})
+    figures = post.vga_law(tmp_path)
+    assert figures["law_error_lsb"] == pytest.approx(0.5)
+    assert figures["zero_error_lsb"] == pytest.approx(0.01 / 0.4 * 7)
+    (tmp_path / "law_3.txt").unlink()
+    with pytest.raises(post.DataError):
+        post.vga_law(tmp_path)
+
+
+def test_function_counts_states_and_reads_vce(tmp_path):
+    time = np.arange(0, 26e-9, 0.5e-12)
+    state = np.clip(np.floor((time - 10e-9) / 1e-9), 0, 15)
+    phase = np.radians(22.5 * state)
+    phase[(state == 6)] += np.radians(15.0)
+    output = 0.05 * np.cos(2 * np.pi * 60e9 * time + phase)
+    write_wrdata(tmp_path / "function.txt", {"time": time, "v(out_p)": output / 2, "v(out_n)": -output / 2})
+    shutil.copy(CASES / "two_level.spice", tmp_path / "run.sp")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    for k in range(16):
+        shutil.copy(CASES / "two_level_op.txt", tmp_path / f"op_{k}.txt")
+    figures = post.function(tmp_path)
+    assert figures["states_ok"] == 15
+    assert figures["vce_max_v"] == pytest.approx(2.8)
+    assert figures["vce_min_v"] == pytest.approx(1.2)
+    (tmp_path / "op_11.txt").unlink()
+    with pytest.raises(post.DataError):
+        post.function(tmp_path)
+
+
+def test_p1db_from_waveforms(tmp_path):
+    time = np.arange(0, 2e-9, 0.25e-12)
+    levels = [-30, -29, -28]
+    gains_db = [6.0, 5.6, 4.6]
+    for level, gain in zip(levels, gains_db):
+        emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        output = emf * 10 ** (gain / 20) * np.cos(2 * np.pi * 60e9 * time)
+        write_wrdata(tmp_path / f"p1db_{level}.txt", {"time": time, "v(out_p)": output, "v(out_n)": 0 * output})
+    (tmp_path / "p1db_levels.txt").write_text("\n".join(str(level) for level in levels) + "\n")
+    figures = post.p1db(tmp_path)
+    assert figures["input_p1db_dbm"] == pytest.approx(-28.4, abs=0.01)
+    assert figures["p1db_reached"] == 1
+    (tmp_path / "p1db_levels.txt").write_text("-30\nminus\n")
+    with pytest.raises(post.DataError):
+        post.p1db(tmp_path)
+
+
+def test_power_average_known_answer(tmp_path):
+    time = np.linspace(0, 5e-9, 501)
+    write_wrdata(tmp_path / "power.txt", {"time": time, "i(vsupply)": np.full(501, -0.015),
+                                          "v(vcc)": np.full(501, 3.3)})
+    assert post.power(tmp_path)["supply_mw"] == pytest.approx(49.5)
+
+
+def test_main_reports_a_missing_run_as_a_failure(tmp_path, capsys):
+    assert post.main(["sparam", "--folder", str(tmp_path)]) == 1
+    assert "failed" in capsys.readouterr().err
+
+
+def test_state_table_rows(tmp_path):
+    import table
+    write_states(tmp_path, "sparam_{k}.txt", nominal_s21(), np.zeros((16, 3)))
+    plain = np.array([row[4] for row in table.state_rows(tmp_path)])
+    s21 = nominal_s21()
+    s21[3] *= np.exp(1j * np.radians(4.0))
+    write_states(tmp_path, "sparam_{k}.txt", s21, np.zeros((16, 3)))
+    rows = table.state_rows(tmp_path)
+    assert len(rows) == 16
+    assert rows[5][1:3] == (-3, 6)
+    errors = np.array([row[4] for row in rows])
+    assert errors.mean() == pytest.approx(0.0, abs=1e-9)
+    # state 3 moves 4 degrees, less its share of the mean
+    assert errors[3] - plain[3] == pytest.approx(3.75)
+    assert errors[2] - plain[2] == pytest.approx(-0.25)
+    assert "| 5 | 112.5 | -3 | 6 |" in table.markdown(rows)
+    assert table.main([str(tmp_path / "missing")]) == 1
