@@ -20,6 +20,7 @@ set wr_vecnames
 * settled operating point of each state, for the HBT voltages
 let k = 0
 while k < 16
+  .include $ROOT/benches/seed.ctl
   .include $ROOT/benches/state.ctl
   op
   set state = "$&k"
@@ -28,7 +29,7 @@ while k < 16
 end
 
 * power-on, 10 ns of settling, then 16 states of 1 ns
-tran 0.5p 26n 0 0.5p
+tran 1p 26n 0 1p
 wrdata function.txt v(out_p) v(out_n)
 .endc
 .end

@@ -11,18 +11,17 @@ vport_out out_p out_n dc 0 ac 0 portnum 2 z0 100
 set wr_singlescale
 set wr_vecnames
 
-* I alone at full scale, then Q alone
-compose axis_i values 7 0
-compose axis_q values 0 7
-let k = 0
-while k < 2
-  let code_i = axis_i[k]
-  let code_q = axis_q[k]
-  .include $ROOT/benches/code.ctl
+* I alone at full scale (state 0), then Q alone (state 4)
+compose axis values 0 4
+let axis_index = 0
+while axis_index < 2
+  let k = axis[axis_index]
+  .include $ROOT/benches/seed.ctl
+  .include $ROOT/benches/state.ctl
   sp lin 15 57G 64G
-  set state = "$&k"
+  set state = "$&axis_index"
   wrdata hybrid_{$state}.txt S_2_1
-  let k = k + 1
+  let axis_index = axis_index + 1
 end
 .endc
 .end

@@ -20,6 +20,7 @@ set wr_vecnames
 
 let k = 0
 while k < 16
+  .include $ROOT/benches/seed.ctl
   .include $ROOT/benches/state.ctl
   noise v(out_p,out_n) vsource lin 1 60G 60G
   set state = "$&k"

@@ -14,6 +14,7 @@ set wr_vecnames
 * sweep the band in each state
 let k = 0
 while k < 16
+  .include $ROOT/benches/seed.ctl
   .include $ROOT/benches/state.ctl
   sp lin 15 57G 64G
   set state = "$&k"

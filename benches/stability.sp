@@ -13,6 +13,7 @@ set wr_vecnames
 
 let k = 0
 while k < 16
+  .include $ROOT/benches/seed.ctl
   .include $ROOT/benches/state.ctl
   sp dec 20 1G 150G
   set state = "$&k"

@@ -123,10 +123,16 @@ C {lab_pin.sym} 220 -90 0 0 {name=l77 sig_type=std_logic lab=vnrep}
 C {lab_pin.sym} 220 -30 0 0 {name=l78 sig_type=std_logic lab=gnd}
 T {Follower drives vref_mag at the density of QDM, 200 uA. RPD also returns the vref_sign current} 300 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 -60 0 0 {name=QFM model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 -90 0 0 {name=l79 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 420 -90 0 0 {name=l79 sig_type=std_logic lab=fmcol}
 C {lab_pin.sym} 380 -60 0 0 {name=l80 sig_type=std_logic lab=mbase}
 C {lab_pin.sym} 420 -30 0 0 {name=l81 sig_type=std_logic lab=vref_mag}
 C {lab_pin.sym} 420 -60 0 0 {name=l82 sig_type=std_logic lab=gnd}
+T {Collector diode keeps the follower's VCE near 0.85 V instead of vcc - vref_mag} 400 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 -180 0 0 {name=QFMC model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 -210 0 0 {name=l200 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 380 -180 0 0 {name=l201 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 420 -150 0 0 {name=l202 sig_type=std_logic lab=fmcol}
+C {lab_pin.sym} 420 -180 0 0 {name=l203 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 540 -60 0 0 {name=RPD w=2u l=15.7u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 540 -90 0 0 {name=l83 sig_type=std_logic lab=vref_mag}
 C {lab_pin.sym} 540 -30 0 0 {name=l84 sig_type=std_logic lab=gnd}

@@ -12,57 +12,57 @@ C {opin.sym} -200 -140 0 0 {name=p5 lab=q_p}
 C {opin.sym} -200 -100 0 0 {name=p6 lab=q_n}
 C {ipin.sym} -200 -60 0 0 {name=p7 lab=vbias}
 C {iopin.sym} -200 -20 0 0 {name=p8 lab=gnd}
-T {branch-line hybrids, 19.5 ohm ports near the 20 ohm matched VGA input} -40 -420 0 0 0.2 0.2 {}
+T {branch-line hybrids, 19.5 ohm ports near the 20 ohm matched VGA input. The arms send about 1 dB more to the through ports, which balances I and Q into the real VGA inputs} -40 -420 0 0 0.2 0.2 {}
 T {through ports feed Q, coupled ports feed I} -40 -400 0 0 0.2 0.2 {}
-C {ind_q13.sym} 0 -300 0 0 {name=L1 l=37.0p spiceprefix=X}
+C {ind_q13.sym} 0 -300 0 0 {name=L1 l=39.0p spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=p9 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 0 -270 0 0 {name=p10 sig_type=std_logic lab=through_p}
-C {ind_q13.sym} 120 -300 0 0 {name=L2 l=37.0p spiceprefix=X}
+C {ind_q13.sym} 120 -300 0 0 {name=L2 l=39.0p spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=p11 sig_type=std_logic lab=isolated_p}
 C {lab_pin.sym} 120 -270 0 0 {name=p12 sig_type=std_logic lab=coupled_p}
-C {ind_q13.sym} 240 -300 0 0 {name=L3 l=52.4p spiceprefix=X}
+C {ind_q13.sym} 240 -300 0 0 {name=L3 l=58.5p spiceprefix=X}
 C {lab_pin.sym} 240 -330 0 0 {name=p13 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 240 -270 0 0 {name=p14 sig_type=std_logic lab=isolated_p}
-C {ind_q13.sym} 360 -300 0 0 {name=L4 l=52.4p spiceprefix=X}
+C {ind_q13.sym} 360 -300 0 0 {name=L4 l=58.5p spiceprefix=X}
 C {lab_pin.sym} 360 -330 0 0 {name=p15 sig_type=std_logic lab=through_p}
 C {lab_pin.sym} 360 -270 0 0 {name=p16 sig_type=std_logic lab=coupled_p}
-C {sg13g2_pr/cap_cmim.sym} 480 -300 0 0 {name=C1 model=cap_cmim w=14.46e-6 l=14.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 -300 0 0 {name=C1 model=cap_cmim w=14.0e-6 l=14.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -330 0 0 {name=p17 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 480 -270 0 0 {name=p18 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C2 model=cap_cmim w=14.46e-6 l=14.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C2 model=cap_cmim w=14.0e-6 l=14.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=p19 sig_type=std_logic lab=isolated_p}
 C {lab_pin.sym} 600 -270 0 0 {name=p20 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 720 -300 0 0 {name=C3 model=cap_cmim w=15.01e-6 l=15.01e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 -300 0 0 {name=C3 model=cap_cmim w=14.55e-6 l=14.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 0 {name=p21 sig_type=std_logic lab=through_p}
 C {lab_pin.sym} 720 -270 0 0 {name=p22 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 840 -300 0 0 {name=C4 model=cap_cmim w=15.01e-6 l=15.01e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 -300 0 0 {name=C4 model=cap_cmim w=14.55e-6 l=14.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 -330 0 0 {name=p23 sig_type=std_logic lab=coupled_p}
 C {lab_pin.sym} 840 -270 0 0 {name=p24 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rsil.sym} 960 -300 0 0 {name=R1 w=2e-6 l=4.36e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -330 0 0 {name=p25 sig_type=std_logic lab=isolated_p}
 C {lab_pin.sym} 960 -270 0 0 {name=p26 sig_type=std_logic lab=gnd}
-C {ind_q13.sym} 0 -100 0 0 {name=L5 l=37.0p spiceprefix=X}
+C {ind_q13.sym} 0 -100 0 0 {name=L5 l=39.0p spiceprefix=X}
 C {lab_pin.sym} 0 -130 0 0 {name=p27 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 0 -70 0 0 {name=p28 sig_type=std_logic lab=through_n}
-C {ind_q13.sym} 120 -100 0 0 {name=L6 l=37.0p spiceprefix=X}
+C {ind_q13.sym} 120 -100 0 0 {name=L6 l=39.0p spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 0 {name=p29 sig_type=std_logic lab=isolated_n}
 C {lab_pin.sym} 120 -70 0 0 {name=p30 sig_type=std_logic lab=coupled_n}
-C {ind_q13.sym} 240 -100 0 0 {name=L7 l=52.4p spiceprefix=X}
+C {ind_q13.sym} 240 -100 0 0 {name=L7 l=58.5p spiceprefix=X}
 C {lab_pin.sym} 240 -130 0 0 {name=p31 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 240 -70 0 0 {name=p32 sig_type=std_logic lab=isolated_n}
-C {ind_q13.sym} 360 -100 0 0 {name=L8 l=52.4p spiceprefix=X}
+C {ind_q13.sym} 360 -100 0 0 {name=L8 l=58.5p spiceprefix=X}
 C {lab_pin.sym} 360 -130 0 0 {name=p33 sig_type=std_logic lab=through_n}
 C {lab_pin.sym} 360 -70 0 0 {name=p34 sig_type=std_logic lab=coupled_n}
-C {sg13g2_pr/cap_cmim.sym} 480 -100 0 0 {name=C5 model=cap_cmim w=14.46e-6 l=14.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 -100 0 0 {name=C5 model=cap_cmim w=14.0e-6 l=14.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -130 0 0 {name=p35 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 480 -70 0 0 {name=p36 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=C6 model=cap_cmim w=14.46e-6 l=14.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=C6 model=cap_cmim w=14.0e-6 l=14.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -130 0 0 {name=p37 sig_type=std_logic lab=isolated_n}
 C {lab_pin.sym} 600 -70 0 0 {name=p38 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 720 -100 0 0 {name=C7 model=cap_cmim w=15.01e-6 l=15.01e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 -100 0 0 {name=C7 model=cap_cmim w=14.55e-6 l=14.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 0 {name=p39 sig_type=std_logic lab=through_n}
 C {lab_pin.sym} 720 -70 0 0 {name=p40 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 840 -100 0 0 {name=C8 model=cap_cmim w=15.01e-6 l=15.01e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 -100 0 0 {name=C8 model=cap_cmim w=14.55e-6 l=14.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 -130 0 0 {name=p41 sig_type=std_logic lab=coupled_n}
 C {lab_pin.sym} 840 -70 0 0 {name=p42 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rsil.sym} 960 -100 0 0 {name=R2 w=2e-6 l=4.36e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}

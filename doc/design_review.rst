@@ -22,11 +22,13 @@ testbench). A later review of the plan added case 14.
        DC ratio, so the kit's ohmic emitter resistance bends the gain law and
        the nominal table's gain error and mean gain fail.
      - high
-     - A rsil leg in series with every predistortion diode unit, swept for
-       the straightest 60 GHz gain against code.
+     - A rsil leg in series with every predistortion diode unit (790 Ω),
+       swept for the straightest 60 GHz gain against code, and small quad
+       emitter resistors (12.5 Ω a unit).
      - ``vga_law`` testbench, project row ``vga_law_error`` (at most
-       0.25 LSB). Typical: 0.21 LSB. Locked rows ``gain_error`` and
-       ``gain_mean``: 0.40 dB and −5.3 dB.
+       0.25 LSB): 0.17 LSB at typical, 0.46 and 0.35 LSB at slow_cold and
+       slow_hot, open. Locked rows ``gain_error`` (0.30 dB typical, 0.66 dB
+       worst) and ``gain_mean`` (−5.1 dB typical, −8.7 dB worst) are met.
    * - 2
      - The hybrid's outputs see the transistor VGA input, not 100 Ω, and the
        quadrature moves to 95 to 98°.
@@ -34,11 +36,13 @@ testbench). A later review of the plan added case 14.
      - The hybrid is sized on the simulated VGA input (11.8 − j90 Ω per side
        at 60 GHz, not the plan's estimate) with Zh = 19.5 Ω and a series
        match inductor at each output. No shunt resistor terminates the
-       inputs.
+       inputs. The arms send about 1 dB more to the Q ports, which balances
+       I and Q into the real inputs.
      - ``hybrid`` testbench (balun, hybrid and the real interpolator), project
        rows ``hybrid_quadrature`` (at most 3°) and ``hybrid_amplitude`` (at
-       most 0.5 dB). Typical: 3.3° and 1.3 dB, both open. Locked row
-       ``phase_error``: 4.6° at typical.
+       most 0.5 dB): 3.4° and 0.33 dB at typical, up to 14.4° and 1.18 dB
+       over the corners, open. Locked row ``phase_error``: 2.8° at typical,
+       5.4° worst, met.
    * - 3
      - In an axis state the idle VGA's balanced quad adds partition and
        base-resistance noise with no signal, and the noise figure fails.
@@ -48,14 +52,15 @@ testbench). A later review of the plan added case 14.
        resistors were tried on the whole chain and did not help, because the
        gain falls with the noise (see below).
      - Early run recorded below. Locked rows ``noise_figure`` and
-       ``noise_figure_stretch``: 16.05 dB at typical, open.
+       ``noise_figure_stretch``: 15.7 dB at typical, 19.1 dB at slow_hot,
+       open.
    * - 4
      - The gain budget left out the ohmic emitter resistance, the law's bend
        and the roll-off at slow_hot, so the worst mean gain fails.
      - high
      - Input devices of Nx = 8, the diode-leg correction, a narrow load.
      - Early AC run recorded below. Locked row ``gain_mean`` at every corner:
-       −5.3 dB at typical.
+       −5.1 dB at typical, −8.7 dB at slow_hot, met.
    * - 5
      - Extraction pools a quad transistor's units into one device when the
        cell uses an Nx that divides their count, leaving one mismatch draw.
@@ -72,8 +77,9 @@ testbench). A later review of the plan added case 14.
      - Eight diode units a bank and four quad units a transistor, each a
        separate instance with its own resistor.
      - Project row ``vga_zero_mismatch`` (20 samples of ``vga_law`` at
-       typical) and locked row ``phase_error_mismatch`` (20 samples at every
-       corner).
+       typical): 0.32 LSB worst, met. Locked row ``phase_error_mismatch``
+       (20 samples at every corner): 6.2° worst at typical, 9.9° at
+       fast_cold, open.
    * - 7
      - The noise testbench counted the bench load's own noise.
      - medium
@@ -88,8 +94,8 @@ testbench). A later review of the plan added case 14.
      - medium
      - The base voltage comes from a replica stack hung from vcc (diode unit,
        leg, quad resistor drop and a follower).
-     - Locked row ``hbt_vce``: 1.05 V highest at typical. The crossing runs are
-       not run yet.
+     - Locked row ``hbt_vce``: 1.03 V at typical, 1.23 V worst, met. The
+       crossing runs are not run yet.
    * - 9
      - A compression sweep up to 0 dBm cuts the input transistor off and
        stalls the self-heating model.
@@ -97,7 +103,8 @@ testbench). A later review of the plan added case 14.
      - 1 dB steps from −30 dBm, stopping at the first level past 1 dB
        compression and never above −5 dBm. An uncompressed result is printed
        as a lower bound.
-     - ``p1db`` testbench, locked row ``input_p1db``.
+     - ``p1db`` testbench, locked row ``input_p1db``: no compression up to
+       −5 dBm, printed as a lower bound of −5 dBm, met.
    * - 10
      - A DAC bit with the wrong weight fails ``phase_error`` instead of the
        row that its fault names.
@@ -109,7 +116,8 @@ testbench). A later review of the plan added case 14.
      - low
      - ``function`` settles 10 ns from power-on and takes each 1 ns state as a
        snapshot from 0.5 ns to 1 ns; settled states are judged by ``sparam``.
-     - Locked rows ``function_typical`` and ``function``.
+     - Locked rows ``function_typical`` (16 states at typical, met) and
+       ``function`` (13 at fast_cold, open).
    * - 12
      - A model with constant quadrature misses the hybrid's drift over the
        band.
@@ -120,7 +128,7 @@ testbench). A later review of the plan added case 14.
      - The tail VCE was one figure for every corner.
      - low
      - The ``function`` testbench prints the lowest VCE of any HBT.
-     - Figure ``vce_min_v``: 0.67 V at typical.
+     - Figure ``vce_min_v``: 0.67 V at typical, 0.36 V at slow_cold.
    * - 14
      - The model is characterised and compared on the schematic interpolator,
        so a code-dependent phase that the layout adds goes unseen, and
@@ -171,7 +179,8 @@ Quad emitter resistance on the whole chain
 ------------------------------------------
 
 The same comparison on the assembled chain at typical, with the leg swept for
-each resistor with ``vga_law``, gave:
+each resistor with ``vga_law``, gave the table below. These runs used the first
+bias cell and the first hybrid, before the hybrid's arms were rebalanced.
 
 .. list-table::
    :header-rows: 1

@@ -1,10 +1,11 @@
 """Operating-point seed for the testbenches, from the typical corner.
 
-The first operating point from zero can drive the HBT thermal network to NaN
-at the fast corners with mismatch, and ngspice then falls back to a transient
-operating point that stalls at zero collector current. The testbenches start
-Newton from this typical solution instead, with .nodeset lines, which guide the
-first iterations only and do not change the solution.
+An operating point from zero can drive the HBT thermal network to NaN at the
+hot corners with mismatch, and ngspice then falls back to a transient operating
+point that stalls at zero collector current. The testbenches start Newton from
+the typical solution of the same state instead, with .nodeset lines that the
+parameter seed_state selects. They guide the first iterations only and do not
+change the solution.
 """
 
 import argparse
@@ -44,14 +45,14 @@ def seed_deck(root, kit):
     lines += [f".include {root / 'spice' / 'inductor.spice'}"]
     lines += [f".include {root / 'benches' / 'fixture.spice'}", f".include {root / 'benches' / 'codes_dc.spice'}"]
     lines += ["vsupply vcc 0 dc {vdd}", "iref_bench vcc iref dc 100u", "rsource rf_in 0 50", "rload out_p out_n 100"]
-    lines += [".control", "let k = 0", f".include {root / 'benches' / 'state.ctl'}", "op",
-              "print all > seed_op.txt", ".endc", ".end"]
+    lines += [".control", "let k = 0", "while k < 16", f".include {root / 'benches' / 'state.ctl'}", "op",
+              'set state = "$&k"', "print all > seed_op_{$state}.txt", "let k = k + 1", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def nodeset_lines(operating_point):
-    """.nodeset lines for every node voltage of a 'print all' dump."""
-    lines = []
+def node_voltages(operating_point):
+    """Node voltages of a 'print all' dump of an operating point."""
+    voltages = {}
     for line in operating_point.splitlines():
         match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
         if not match:
@@ -59,11 +60,28 @@ def nodeset_lines(operating_point):
                 raise SeedError(f"unreadable line in the operating point: {line!r}")
             continue
         name, value = match.groups()
-        if "#" in name:
-            continue
-        lines.append(f".nodeset v({name})={float(value):.6g}")
-    if not lines:
+        if "#" not in name:
+            voltages[name] = float(value)
+    if not voltages:
         raise SeedError("the operating point holds no node voltage")
+    return voltages
+
+
+def nodeset_lines(states):
+    """.nodeset lines for every node, chosen by seed_state where the states differ."""
+    names = sorted(states[0])
+    if any(sorted(state) != names for state in states):
+        raise SeedError("the states' operating points hold different nodes")
+    lines = []
+    for name in names:
+        values = [state[name] for state in states]
+        if max(values) - min(values) < 1e-3:
+            lines.append(f".nodeset v({name})={values[0]:.6g}")
+            continue
+        expression = f"{values[-1]:.6g}"
+        for index in range(len(values) - 2, -1, -1):
+            expression = f"seed_state=={index} ? {values[index]:.6g} : ({expression})"
+        lines.append(f".nodeset v({name})={{{expression}}}")
     return lines
 
 
@@ -101,22 +119,25 @@ def main(argv=None):
         init = [f"osdi {kit / 'libs.tech' / 'ngspice' / 'osdi' / name}" for name in OSDI]
         Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "\n".join(init) + "\n")
         Path(folder, "seed.sp").write_text(seed_deck(root, kit))
-        print("seed: solving the typical operating point")
+        print("seed: solving the typical operating point of every state")
         run = subprocess.run(["ngspice", "-b", "seed.sp"], cwd=folder, capture_output=True, text=True,
                              env={**os.environ, "ROOT": str(root)}, timeout=600)
-        dump = Path(folder, "seed_op.txt")
-        if run.returncode != 0 or not dump.is_file() or "solution failed" in run.stdout + run.stderr:
+        dumps = [Path(folder, f"seed_op_{k}.txt") for k in range(16)]
+        if run.returncode != 0 or not all(dump.is_file() for dump in dumps) \
+                or "solution failed" in run.stdout + run.stderr:
             print("seed: the typical operating point failed\n" + run.stdout[-2000:] + run.stderr[-2000:],
                   file=sys.stderr)
             return 1
         try:
-            lines = nodeset_lines(dump.read_text())
+            states = [node_voltages(dump.read_text()) for dump in dumps]
+            lines = nodeset_lines(states)
         except SeedError as error:
             print(f"seed: {error}", file=sys.stderr)
             return 1
 
-    Path(args.output).write_text(header + "\n".join(lines) + "\n")
-    block = [line.replace("v(xdut.", "v(") for line in lines if "v(xdut." in line]
+    Path(args.output).write_text(header + ".param seed_state=0\n" + "\n".join(lines) + "\n")
+    block = [f".nodeset v({name[5:]})={value:.6g}" for name, value in sorted(states[0].items())
+             if name.startswith("xdut.")]
     Path(args.block_output).write_text(header + "\n".join(block) + "\n")
     print(f"seed: wrote {len(lines)} nodes to {args.output} and {len(block)} to {args.block_output}")
     return 0

@@ -23,12 +23,52 @@ code and the nominal codes place the output on a circle of radius 7.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (`signoff run signoff/rubiqa.toml`, testbench
+named in each row); no layout is extracted yet. Typical is tt, 3.3 V, 25 °C;
+the worst corner is the worst of the five corners of the specification.
 
-The 16 nominal states at 60 GHz (`make table` after `make sim`, schematic,
-typical):
+| Figure | Limit | Typical | Worst corner | Testbench |
+|---|---|---|---|---|
+| RMS phase error, 57 to 64 GHz | at most 7° | 2.78° | 5.37° (fast_cold) | `sparam` |
+| RMS phase error, worst of 20 mismatch samples | at most 7° | 6.23° | 9.88° (fast_cold), open | `sparam` |
+| RMS gain error at 60 GHz | at most 1.0 dB | 0.30 dB | 0.66 dB (fast_cold) | `sparam` |
+| Mean gain at 60 GHz | at least −10 dB | −5.11 dB | −8.71 dB (slow_hot) | `sparam` |
+| S11, 57 to 64 GHz | at most −9 dB | −20.1 dB | −14.9 dB (fast_cold) | `sparam` |
+| Noise figure at 60 GHz, worst state | at most 16 dB | 15.72 dB | 19.10 dB (slow_hot), open | `noise` |
+| Noise figure, stretch | at most 13 dB | 15.72 dB | (typical only) | `noise` |
+| Input P1dB, 0° state | at least −15 dBm | above −5 dBm (no compression up to −5 dBm) | (typical only) | `p1db` |
+| Supply power | at most 55 mW | 53.3 mW | (typical only) | `power` |
+| Highest HBT VCE | at most 1.5 V | 1.03 V | 1.23 V (fast_cold) | `function` |
+| States in their bins, live code switching | 16 | 16 | 13 (fast_cold), open | `function` |
+| Phase drift, 25 to 85 °C (stretch) | at most 7° | 2.55° | (typical only) | `drift` |
+| Stability factor µ, 1 to 150 GHz | at least 1 | 1.18 | 1.17 (slow_hot) | `stability` |
+| Gain law error of one VGA | at most 0.25 LSB | 0.17 LSB | 0.46 LSB (slow_cold), open | `vga_law` |
+| Quadrature error into the VGA inputs | at most 3° | 3.4° | 14.4° (fast_cold), open | `hybrid` |
 
-STATE_TABLE
+The model, the layout, the code table and the planted faults are not built yet.
+Every open item, with its figure and reason, is in `signoff/pending`.
+
+The 16 nominal states at 60 GHz, schematic, typical (`make table` after
+`make sim`; the phase error has the mean error removed):
+
+| State | Phase (deg) | Code I | Code Q | Gain (dB) | Phase error (deg) |
+|---:|---:|---:|---:|---:|---:|
+| 0 | 0.0 | 7 | 0 | -5.37 | +0.32 |
+| 1 | 22.5 | 6 | 3 | -5.38 | +4.82 |
+| 2 | 45.0 | 5 | 5 | -4.56 | +1.15 |
+| 3 | 67.5 | 3 | 6 | -5.03 | -3.33 |
+| 4 | 90.0 | 0 | 7 | -5.10 | -1.43 |
+| 5 | 112.5 | -3 | 6 | -5.39 | +2.57 |
+| 6 | 135.0 | -5 | 5 | -4.77 | -0.34 |
+| 7 | 157.5 | -6 | 3 | -5.35 | -3.54 |
+| 8 | 180.0 | -7 | 0 | -5.36 | +0.22 |
+| 9 | 202.5 | -6 | -3 | -5.36 | +4.83 |
+| 10 | 225.0 | -5 | -5 | -4.53 | +1.14 |
+| 11 | 247.5 | -3 | -6 | -5.01 | -3.35 |
+| 12 | 270.0 | 0 | -7 | -5.10 | -1.34 |
+| 13 | 292.5 | 3 | -6 | -5.38 | +2.45 |
+| 14 | 315.0 | 5 | -5 | -4.77 | -0.51 |
+| 15 | 337.5 | 6 | -3 | -5.36 | -3.65 |
 
 ## Running it
 
@@ -51,7 +91,9 @@ make setup test
 ```
 
 `make signoff` runs the whole sign-off (every corner, 20 mismatch samples
-where a row asks for them), as `.ci/run` does. CI_TIME
+where a row asks for them), as `.ci/run` does. The whole run took 32 minutes on 8 cores, a little over the
+30-minute aim; the compression sweep and the hot-corner operating points set its
+length.
 
 ## Ports
 
