@@ -95,6 +95,28 @@ state with every bias current off, and the later states, which start from the
 previous solution, escaped it. The testbenches now start Newton from the
 typical operating point of the current netlists (``scripts/seed.py``).
 
+Operating points failing at the hot corners
+-------------------------------------------
+
+With that single seed, every state after the first still needed gmin stepping,
+because each operating point restarts the junctions from their defaults and the
+seed was state 0's. At slow_hot and fast_hot with mismatch a sparam run took 5
+to 7 minutes, and some states failed outright: the HBT thermal network went to
+NaN in Newton, and ngspice's transient fallback stalled at zero collector
+current. The KLU solver was tried and rejected, because it aborts sp and
+.noise and refuses nodesets after a switch from SPARSE. The seed now holds the
+typical solution of all 16 states, chosen per state by the parameter seed_state
+with alterparam and reset, and a slow_hot sparam with 20 samples takes about
+4 minutes. One slow_hot sample and the vga_law run at fast_hot still fail to
+converge and are listed in ``signoff/pending``.
+
+Follower VCE over the limit
+---------------------------
+
+After the bias cell was reworked, the function testbench read 1.67 V of VCE at
+typical on the vref_mag follower, whose collector sat on vcc. A diode-connected
+HBT now feeds its collector, which brings its VCE to about 0.85 V.
+
 Slow bias start-up
 ------------------
 

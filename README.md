@@ -113,7 +113,7 @@ length.
 | `cells/` | Leaf schematics (xschem): `balun`, `hybrid`, `interpolator`, `predistortion`, `dac`, `bias`, and the inductor symbol |
 | `spice/` | Top level `rubiqa` with estimated wire loads, and the inductor model (Q = 13 at 60 GHz) |
 | `benches/` | ngspice testbenches and their shared fixture |
-| `scripts/` | Figures from the testbench data, the code-pin drivers and the state table |
+| `scripts/` | Figures from the testbench data, the code-pin drivers, the operating-point seed and the state table |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review and design failures |
 | `tests/` | Tests of the measurement code, with their cases |
