@@ -26,7 +26,7 @@ while (compression lt 1) and (level le -5)
   alterparam amplitude = $&amplitude
   reset
   .include $ROOT/benches/code.ctl
-  tran 1p 2n 0 1p
+  tran 1p 1.5n 0 1p
   set step = "$&level"
   wrdata p1db_{$step}.txt v(out_p) v(out_n)
 

@@ -176,7 +176,7 @@ def collector_emitter(folder):
     return {"vce_max_v": float(highest), "vce_min_v": float(lowest), "hbt_count": len(terminals)}
 
 
-def p1db(folder, source_ohm=50.0, window=(1e-9, 2e-9)):
+def p1db(folder, source_ohm=50.0, window=(0.5e-9, 1.5e-9)):
     """Input 1 dB compression from the levels that the sweep reached, each from its own waveform."""
     folder = Path(folder)
     path = folder / "p1db_levels.txt"

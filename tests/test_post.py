@@ -134,7 +134,7 @@ def test_function_counts_states_and_reads_vce(tmp_path):
 
 
 def test_p1db_from_waveforms(tmp_path):
-    time = np.arange(0, 2e-9, 0.25e-12)
+    time = np.arange(0, 1.5e-9, 0.25e-12)
     levels = [-30, -29, -28]
     gains_db = [6.0, 5.6, 4.6]
     for level, gain in zip(levels, gains_db):
