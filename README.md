@@ -91,9 +91,9 @@ make setup test
 ```
 
 `make signoff` runs the whole sign-off (every corner, 20 mismatch samples
-where a row asks for them), as `.ci/run` does. The whole run took 32 minutes on 8 cores, a little over the
-30-minute aim; the compression sweep and the hot-corner operating points set its
-length.
+where a row asks for them), as `.ci/run` does. The whole of `.ci/run` took 1817 s (30.3 minutes) on a clean
+clone with 8 cores, a little over the 30-minute aim. The compression sweep and
+the hot-corner operating points set its length.
 
 ## Ports
 
