@@ -127,7 +127,7 @@ C {lab_pin.sym} 420 -90 0 0 {name=l79 sig_type=std_logic lab=fmcol}
 C {lab_pin.sym} 380 -60 0 0 {name=l80 sig_type=std_logic lab=mbase}
 C {lab_pin.sym} 420 -30 0 0 {name=l81 sig_type=std_logic lab=vref_mag}
 C {lab_pin.sym} 420 -60 0 0 {name=l82 sig_type=std_logic lab=gnd}
-T {Collector diode keeps the follower's VCE near 0.85 V instead of vcc - vref_mag} 400 -250 0 0 0.2 0.2 {}
+T {Collector diode holds the follower's VCE to 0.54 to 1.21 V over the corners instead of vcc - vref_mag} 400 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 -180 0 0 {name=QFMC model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 -210 0 0 {name=l200 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 380 -180 0 0 {name=l201 sig_type=std_logic lab=vcc}

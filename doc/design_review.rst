@@ -128,7 +128,9 @@ testbench). A later review of the plan added case 14.
      - The tail VCE was one figure for every corner.
      - low
      - The ``function`` testbench prints the lowest VCE of any HBT.
-     - Figure ``vce_min_v``: 0.67 V at typical, 0.36 V at slow_cold.
+     - Figure ``vce_min_v``: 0.67 V at typical, 0.36 V at slow_cold, where
+       the lowest is the Q tail. Its margin to quasi-saturation at slow_cold
+       is not analysed yet and is listed in ``signoff/pending``.
    * - 14
      - The model is characterised and compared on the schematic interpolator,
        so a code-dependent phase that the layout adds goes unseen, and

@@ -16,6 +16,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import netlist
+
 CELLS = ("balun", "hybrid", "interpolator", "predistortion", "dac", "bias")
 LIBRARIES = (
     ("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
@@ -51,20 +53,12 @@ def seed_deck(root, kit):
 
 
 def node_voltages(operating_point):
-    """Node voltages of a 'print all' dump of an operating point."""
-    voltages = {}
-    for line in operating_point.splitlines():
-        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            if line.strip():
-                raise SeedError(f"unreadable line in the operating point: {line!r}")
-            continue
-        name, value = match.groups()
-        if "#" not in name:
-            voltages[name] = float(value)
-    if not voltages:
-        raise SeedError("the operating point holds no node voltage")
-    return voltages
+    """Node voltages of a 'print all' dump, without the branch currents."""
+    try:
+        values = netlist.read_operating_point(operating_point)
+    except netlist.NetlistError as error:
+        raise SeedError(str(error)) from None
+    return {name: value for name, value in values.items() if "#" not in name}
 
 
 def nodeset_lines(states):
