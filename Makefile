@@ -6,6 +6,7 @@ BENCHES := sparam noise function p1db power drift stability hybrid vga_law noise
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set undo_type memory'
 CONFIG := signoff/rubiqa.toml
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 
 export PDK ?= ihp-sg13g2
 
@@ -32,19 +33,17 @@ build/benches/codes_pwl.spice: scripts/codes.py scripts/rfmeas.py
 	$(PYTHON) scripts/codes.py --output $@
 
 # Seed Newton at the typical operating point of the current netlists
-build/benches/nodeset.spice: $(NETLISTS) scripts/seed.py spice/rubiqa.spice spice/inductor.spice benches/fixture.spice
+build/benches/nodeset.spice: $(NETLISTS) scripts/seed.py spice/rubiqa.spice spice/inductor.spice benches/fixture.spice benches/block.spice
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/seed.py --output $@ --block-output build/benches/nodeset_block.spice
 
-# Every bench once at the typical corner, then the 16-state table
+# Every bench once at the typical corner, side by side, then the 16-state table
 sim: netlists benches
-	for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner typical --samples 0 || exit 1; \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner typical --samples 0 -j $(JOBS) --out build/signoff/sim
 	$(MAKE) table
 
 table:
-	$(PYTHON) scripts/table.py build/signoff/rubiqa.sim.sparam/spec/sparam/typical
+	$(PYTHON) scripts/table.py build/signoff/sim/spec/sparam/typical
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -15,22 +15,25 @@ set wr_vecnames
 let code_i = 7
 let code_q = 0
 
-* Raise the input in 1 dB steps from -30 dBm. Stop at the first level past
-* 1 dB compression and never above -5 dBm, because an input transistor driven
-* into cut-off stalls the self-heating model.
+* Rise from -30 dBm in 5 dB steps, never above -5 dBm, because an input
+* transistor driven into cut-off stalls the self-heating model. Past 1 dB
+* compression, halve the bracket until it is at most 0.5 dB wide.
 let level = -30
+let run = 0
 let first_gain = 0
-let compression = 0
-while (compression lt 1) and (level le -5)
+let below = -30
+let above = 0
+let searching = 1
+while searching
   let amplitude = sqrt(8 * 50 * 1e-3 * 10^(level / 10))
   alterparam amplitude = $&amplitude
   reset
   .include $ROOT/benches/code.ctl
   tran 1p 1.5n 0 1p
-  set step = "$&level"
-  wrdata p1db_{$step}.txt v(out_p) v(out_n)
+  set index = "$&run"
+  wrdata p1db_{$index}.txt v(out_p) v(out_n)
 
-  * gain from the last 60 periods, only to decide when to stop
+  * gain from the last 60 periods, only to steer the sweep
   linearize v(out_p) v(out_n)
   let output = v(out_p) - v(out_n)
   let last = length(time) - 1
@@ -40,13 +43,33 @@ while (compression lt 1) and (level le -5)
   let in_phase = mean(window * cos(2 * pi * 60e9 * clock))
   let quadrature = mean(window * sin(2 * pi * 60e9 * clock))
   let gain = 20 * log10(2 * sqrt(in_phase^2 + quadrature^2) / amplitude)
-  if level eq -30
+  if run eq 0
     let first_gain = gain
   end
   let compression = first_gain - gain
   echo "level $&level dBm, gain $&gain dB, compression $&compression dB"
   echo "$&level" >> p1db_levels.txt
-  let level = level + 1
+
+  * next level
+  if compression ge 1
+    let above = level
+  else
+    let below = level
+  end
+  if above lt 0
+    if above - below le 0.5
+      let searching = 0
+    else
+      let level = (above + below) / 2
+    end
+  else
+    if level ge -5
+      let searching = 0
+    else
+      let level = level + 5
+    end
+  end
+  let run = run + 1
 end
 .endc
 .end

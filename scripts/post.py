@@ -187,14 +187,19 @@ def p1db(folder, source_ohm=50.0, window=(0.5e-9, 1.5e-9)):
     except ValueError:
         raise DataError(f"{path} is garbled") from None
     gains = []
-    for level in levels:
-        wave_path = folder / f"p1db_{int(round(level))}.txt"
+    for index, level in enumerate(levels):
+        wave_path = folder / f"p1db_{index}.txt"
         columns = read_wrdata(wave_path)
         time = _column(columns, "time", wave_path).real
         output = _column(columns, "v(out_p)", wave_path).real - _column(columns, "v(out_n)", wave_path).real
         emf = np.sqrt(8.0 * source_ohm * 1e-3 * 10.0 ** (level / 10.0))
         gains.append(20.0 * np.log10(abs(rfmeas.tone(time, output, CENTRE_HZ, *window)) / emf))
-    value, reached = rfmeas.input_p1db(levels, gains)
+
+    # Sort the levels, since the sweep halves its last bracket after a coarse rise
+    order = np.argsort(levels)
+    if levels[0] != min(levels):
+        raise DataError(f"{path} does not start at its lowest level")
+    value, reached = rfmeas.input_p1db(np.asarray(levels)[order], np.asarray(gains)[order])
     if not reached:
         print(f"note: no 1 dB compression up to {value:g} dBm, so input_p1db_dbm is a lower bound")
     return {"input_p1db_dbm": value, "p1db_reached": int(reached)}

@@ -52,6 +52,31 @@ def seed_deck(root, kit):
     return "\n".join(lines) + "\n"
 
 
+def block_deck(root, kit):
+    lines = ["Operating-point seed of the block testbench, typical corner"]
+    lines += [f".lib {Path(kit) / 'libs.tech' / 'ngspice' / 'models' / name} {section}" for name, section in LIBRARIES]
+    lines += [".option method=gear reltol=1e-4", ".temp 25", ".param vdd=3.3"]
+    lines += [f".include {root / 'build' / 'benches' / 'seed_cells.spice'}"]
+    lines += [f".include {root / 'benches' / name}" for name in ("code_drivers.spice", "codes_dc.spice", "block.spice")]
+    lines += ["vsupply vcc 0 dc {vdd}", "iref_bench vcc iref dc 100u", "rport i_p i_n 100", "rload out_p out_n 100"]
+    lines += [".control", "let k = 0", "while k < 15", "let code_i = k - 7", "let code_q = 0",
+              f".include {root / 'benches' / 'code.ctl'}", "op",
+              'set state = "$&k"', "print all > block_op_{$state}.txt", "let k = k + 1", "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def solve(folder, kit, root, deck, name, prefix, count):
+    """Operating points of one seed deck, as node voltages."""
+    Path(folder, name).write_text(deck)
+    run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                         env={**os.environ, "ROOT": str(root)}, timeout=600)
+    dumps = [Path(folder, f"{prefix}_{k}.txt") for k in range(count)]
+    if run.returncode != 0 or not all(dump.is_file() for dump in dumps) \
+            or "solution failed" in run.stdout + run.stderr:
+        raise SeedError(f"the typical operating point of {name} failed\n" + run.stdout[-2000:] + run.stderr[-2000:])
+    return [node_voltages(dump.read_text()) for dump in dumps]
+
+
 def node_voltages(operating_point):
     """Node voltages of a 'print all' dump, without the branch currents."""
     try:
@@ -105,34 +130,27 @@ def main(argv=None):
         cells.append(cell_netlist(path))
     (bench_folder / "seed_cells.spice").write_text("\n".join(cells))
 
-    # Solve the typical operating point from gmin stepping, once, with the
-    # fixture's own seed emptied
+    # Solve the typical operating points from gmin stepping, once, with the
+    # fixture's own seed emptied: the 16 states of the chain, then the 15 I
+    # codes of the block testbench
     header = "* Operating-point seed from the typical corner, written by scripts/seed.py\n"
     Path(args.output).write_text(header)
     with tempfile.TemporaryDirectory() as folder:
         init = [f"osdi {kit / 'libs.tech' / 'ngspice' / 'osdi' / name}" for name in OSDI]
         Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "\n".join(init) + "\n")
-        Path(folder, "seed.sp").write_text(seed_deck(root, kit))
-        print("seed: solving the typical operating point of every state")
-        run = subprocess.run(["ngspice", "-b", "seed.sp"], cwd=folder, capture_output=True, text=True,
-                             env={**os.environ, "ROOT": str(root)}, timeout=600)
-        dumps = [Path(folder, f"seed_op_{k}.txt") for k in range(16)]
-        if run.returncode != 0 or not all(dump.is_file() for dump in dumps) \
-                or "solution failed" in run.stdout + run.stderr:
-            print("seed: the typical operating point failed\n" + run.stdout[-2000:] + run.stderr[-2000:],
-                  file=sys.stderr)
-            return 1
         try:
-            states = [node_voltages(dump.read_text()) for dump in dumps]
+            print("seed: solving the typical operating point of every state")
+            states = solve(folder, kit, root, seed_deck(root, kit), "seed.sp", "seed_op", 16)
+            print("seed: solving the typical operating point of every I code of the block")
+            codes = solve(folder, kit, root, block_deck(root, kit), "block.sp", "block_op", 15)
             lines = nodeset_lines(states)
+            block = nodeset_lines(codes)
         except SeedError as error:
             print(f"seed: {error}", file=sys.stderr)
             return 1
 
     Path(args.output).write_text(header + ".param seed_state=0\n" + "\n".join(lines) + "\n")
-    block = [f".nodeset v({name[5:]})={value:.6g}" for name, value in sorted(states[0].items())
-             if name.startswith("xdut.")]
-    Path(args.block_output).write_text(header + "\n".join(block) + "\n")
+    Path(args.block_output).write_text(header + ".param seed_state=0\n" + "\n".join(block) + "\n")
     print(f"seed: wrote {len(lines)} nodes to {args.output} and {len(block)} to {args.block_output}")
     return 0
 

@@ -133,19 +133,39 @@ def test_function_counts_states_and_reads_vce(tmp_path):
         post.function(tmp_path)
 
 
-def test_p1db_from_waveforms(tmp_path):
+def write_p1db_sweep(folder, levels, gains_db):
     time = np.arange(0, 1.5e-9, 0.25e-12)
-    levels = [-30, -29, -28]
-    gains_db = [6.0, 5.6, 4.6]
-    for level, gain in zip(levels, gains_db):
+    for index, (level, gain) in enumerate(zip(levels, gains_db)):
         emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
         output = emf * 10 ** (gain / 20) * np.cos(2 * np.pi * 60e9 * time)
-        write_wrdata(tmp_path / f"p1db_{level}.txt", {"time": time, "v(out_p)": output, "v(out_n)": 0 * output})
-    (tmp_path / "p1db_levels.txt").write_text("\n".join(str(level) for level in levels) + "\n")
+        write_wrdata(folder / f"p1db_{index}.txt", {"time": time, "v(out_p)": output, "v(out_n)": 0 * output})
+    (folder / "p1db_levels.txt").write_text("\n".join(str(level) for level in levels) + "\n")
+
+
+def test_p1db_from_waveforms(tmp_path):
+    write_p1db_sweep(tmp_path, [-30, -29, -28], [6.0, 5.6, 4.6])
     figures = post.p1db(tmp_path)
     assert figures["input_p1db_dbm"] == pytest.approx(-28.4, abs=0.01)
     assert figures["p1db_reached"] == 1
     (tmp_path / "p1db_levels.txt").write_text("-30\nminus\n")
+    with pytest.raises(post.DataError):
+        post.p1db(tmp_path)
+
+
+def test_p1db_from_a_halved_bracket(tmp_path):
+    # Coarse rise to -20 dBm, then -22.5 (under 1 dB) and -21.25 (over), in the order run
+    write_p1db_sweep(tmp_path, [-30, -25, -20, -22.5, -21.25], [6.0, 5.9, 4.0, 5.4, 4.8])
+    figures = post.p1db(tmp_path)
+    assert figures["input_p1db_dbm"] == pytest.approx(-22.5 + 1.25 * 0.4 / 0.6, abs=0.01)
+    assert figures["p1db_reached"] == 1
+
+
+def test_p1db_refuses_a_missing_level_or_a_late_reference(tmp_path):
+    write_p1db_sweep(tmp_path, [-25, -30], [5.9, 6.0])
+    with pytest.raises(post.DataError):
+        post.p1db(tmp_path)
+    write_p1db_sweep(tmp_path, [-30, -25], [6.0, 5.9])
+    (tmp_path / "p1db_1.txt").unlink()
     with pytest.raises(post.DataError):
         post.p1db(tmp_path)
 
