@@ -153,3 +153,27 @@ Feeding the DAC's gate reference from a fast PMOS mirror first gave a DAC total
 of −2.5 to +4.4 % across the corners, because the mirror's drains moved with
 vcc. Cascodes on bias stacks fed from vcc, not from the mirror, brought it to
 −0.4 to −0.8 % without a feedback loop.
+
+Block testbench operating point at fast_hot
+-------------------------------------------
+
+The ``vga_law`` testbench at fast_hot gave no figure: the operating point of
+the third code (I code −5) failed in gmin stepping and in the transient
+fallback after 4.6 minutes. The block testbench had one seed, the typical
+solution of I code +7, and every code started Newton from it, so the negative
+codes started with the predistortion nodes swapped. ``scripts/seed.py`` now
+also solves the block testbench for each of its 15 codes at typical, and
+``vga_law`` selects the seed of its own code with ``seed_state``, as the chain
+testbenches do per state. The fast_hot run now takes 17 s and gives its figure
+(``signoff sim signoff/rubiqa.toml vga_law --corner fast_hot``).
+
+Compression sweep setting the CI time
+-------------------------------------
+
+``p1db`` took about 20 minutes of CI's 30 on one core, because the input does
+not compress by 1 dB below −5 dBm and every 1 dB level was a full transient.
+The sweep now rises in 5 dB steps from −30 dBm, never above −5 dBm, and once a
+level is past 1 dB compression it halves the bracket until it is at most 0.5 dB
+wide. At typical it runs six levels in 5.2 minutes and reads 0.79 dB of
+compression at −5 dBm (``signoff sim signoff/rubiqa.toml p1db --corner
+typical``).
