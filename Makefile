@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup netlists benches sim table test signoff clean
+.PHONY: setup netlists benches sim table test signoff layout layout-png clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -51,6 +51,17 @@ test:
 
 signoff: netlists benches
 	signoff run $(CONFIG)
+
+# Draw the interpolator core in Magic, batch
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/interpolator.gds
+
+build/layout/interpolator.gds: layout/interpolator.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/interpolator.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep "^layout:" build/layout/magic.log
+	@test -s $@ || { echo "no layout written"; exit 1; }
 
 clean:
 	rm -rf build

@@ -19,20 +19,22 @@ xbias iref vbn tail_i tail_q vbin vref_sign vref_mag vcc gnd bias
 
 * Estimated wire loads between the blocks. The RF nets are short runs on the
 * top metals; the DAC and bias nets cross the core and are longer.
+* Those on the core's ports are scaled by core_wires: 1 with the core's
+* schematic, 0 with its extracted layout, which holds that wiring.
 cw_bal_p bal_p gnd 8f
 cw_bal_n bal_n gnd 8f
-cw_vga_ip vga_ip gnd 6f
-cw_vga_in vga_in gnd 6f
-cw_vga_qp vga_qp gnd 6f
-cw_vga_qn vga_qn gnd 6f
-cw_out_p out_p gnd 15f
-cw_out_n out_n gnd 15f
-cw_pd_ip pd_ip gnd 12f
-cw_pd_in pd_in gnd 12f
-cw_pd_qp pd_qp gnd 12f
-cw_pd_qn pd_qn gnd 12f
-cw_tail_i tail_i gnd 5f
-cw_tail_q tail_q gnd 5f
+cw_vga_ip vga_ip gnd {6e-15*core_wires}
+cw_vga_in vga_in gnd {6e-15*core_wires}
+cw_vga_qp vga_qp gnd {6e-15*core_wires}
+cw_vga_qn vga_qn gnd {6e-15*core_wires}
+cw_out_p out_p gnd {15e-15*core_wires}
+cw_out_n out_n gnd {15e-15*core_wires}
+cw_pd_ip pd_ip gnd {12e-15*core_wires}
+cw_pd_in pd_in gnd {12e-15*core_wires}
+cw_pd_qp pd_qp gnd {12e-15*core_wires}
+cw_pd_qn pd_qn gnd {12e-15*core_wires}
+cw_tail_i tail_i gnd {5e-15*core_wires}
+cw_tail_q tail_q gnd {5e-15*core_wires}
 cw_vbin vbin gnd 10f
 cw_vbn vbn gnd 20f
 cw_vref_sign vref_sign gnd 10f

@@ -1,0 +1,509 @@
+# Interpolator core layout
+
+# Unit counts
+set quad_units 4
+set pair_units 8
+set tail_units 20
+
+# Resistor and capacitor sizes in um, as {w l}
+set quad_resistor {1 0.5}
+set pair_resistor {1 21.8}
+set tail_resistor {0.5 20.7}
+set reference_resistor {0.5 100}
+set load_resistor {2 27.4}
+set bypass_capacitor {18 18}
+
+set output build/layout/interpolator.gds
+if {[info exists env(LAYOUT_GDS)]} {set output $env(LAYOUT_GDS)}
+
+# Unit tile: npn13G2 on the left, its emitter resistor on the right
+set tile 9.5
+set npn_offset 3.6
+set resistor_offset 4.6
+set row_gap 0.5
+
+# Bus heights about a unit's emitter
+set top_slots {5.0 6.0 7.0}
+set bottom_slots {-5.0 -6.0}
+
+# Trunk columns, from the centre line outward
+set inner_trunks {out_p 4.0 out_n 5.5 gnd 7.0}
+set array_start 8.5
+
+proc round5 {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+# Core coordinates: u runs outward from the centre line on the current side (-1 or 1)
+set side 1
+proc x_of {u} {
+    global side
+    return [expr {$side * $u}]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    set left [round5 [expr {min($x1, $x2)}]]
+    set right [round5 [expr {max($x1, $x2)}]]
+    set bottom [round5 [expr {min($y1, $y2)}]]
+    set top [round5 [expr {max($y1, $y2)}]]
+    box ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+proc rect {layer u1 y1 u2 y2} {
+    paint_box $layer [x_of $u1] $y1 [x_of $u2] $y2
+}
+
+proc cut {layer u y {half 0.2}} {
+    rect $layer [expr {$u - $half}] [expr {$y - $half}] [expr {$u + $half}] [expr {$y + $half}]
+}
+
+proc place {cell x y} {
+    box [round5 $x]um [round5 $y]um [round5 $x]um [round5 $y]um
+    getcell $cell child 0 0
+}
+
+proc tag {name layer x y} {
+    box [round5 [expr {$x - 0.1}]]um [round5 [expr {$y - 0.1}]]um [round5 [expr {$x + 0.1}]]um [round5 [expr {$y + 0.1}]]um
+    label $name c $layer
+}
+
+# Generate one device cell with the kit's generator, in a scratch cell
+proc device {type parameters} {
+    load scratch -silent
+    box 0 0 0 0
+    set instance [magic::gencell_create $type sg13g2 $parameters]
+    set name [instance list celldef $instance]
+    select cell $instance
+    delete
+    return $name
+}
+
+proc resistor_cell {size} {
+    lassign $size width length
+    return [device rsil [list w $width l $length bar 0 guard 0 m 1 nx 1]]
+}
+
+# Bus taps and route lengths
+array set buses {}
+array set lengths {}
+
+proc tap_bus {net y u} {
+    global buses
+    lappend buses($net,[round5 $y]) $u
+}
+
+proc record {group length} {
+    global lengths
+    lappend lengths($group) $length
+}
+
+# Metal2 from a device terminal to a metal3 bus
+proc strap {u y_from y_to} {
+    set end [expr {$y_to + ($y_to < $y_from ? -0.2 : 0.2)}]
+    rect metal2 [expr {$u - 0.2}] $y_from [expr {$u + 0.2}] $end
+    cut via2 $u $y_to
+    return [expr {abs($y_to - $y_from)}]
+}
+
+# One npn13G2 unit with its own emitter resistor; a dummy has every terminal on gnd
+proc unit {u0 y0 kind collector base emitter resistor group} {
+    global npn_cell resistor_offset slot_top slot_bottom slot_emitter
+    place $npn_cell [x_of $u0] $y0
+
+    # Collector up to its bus
+    set collector_y [expr {$y0 + $slot_top($collector)}]
+    rect metal1 [expr {$u0 - 0.3}] [expr {$y0 + 1.01}] [expr {$u0 + 0.3}] [expr {$y0 + 4.3}]
+    cut via1 $u0 [expr {$y0 + 4.1}]
+    set collector_length [expr {2.9 + [strap $u0 [expr {$y0 + 3.9}] $collector_y]}]
+    tap_bus $collector $collector_y $u0
+    if {$kind eq "dummy"} {
+        rect metal1 [expr {$u0 - 0.925}] [expr {$y0 - 1.26}] [expr {$u0 - 0.625}] [expr {$y0 + 1.25}]
+        rect metal2 [expr {$u0 + 0.5}] [expr {$y0 + 0.5}] [expr {$u0 + 0.9}] [expr {$y0 + 4.3}]
+        rect metal2 [expr {$u0 - 0.2}] [expr {$y0 + 3.9}] [expr {$u0 + 0.9}] [expr {$y0 + 4.3}]
+        return
+    }
+    record "$group collector" [list $collector $u0 $collector_y $collector_length]
+
+    # Base down to its bus
+    set base_y [expr {$y0 + $slot_bottom($base)}]
+    rect metal1 [expr {$u0 - 0.3}] [expr {$y0 - 4.3}] [expr {$u0 + 0.3}] [expr {$y0 - 1.02}]
+    cut via1 $u0 [expr {$y0 - 4.1}]
+    set base_length [expr {2.9 + [strap $u0 [expr {$y0 - 3.9}] $base_y]}]
+    tap_bus $base $base_y $u0
+    record "$group base" [list $base $u0 $base_y $base_length]
+
+    # Emitter sideways to its resistor, whose far end drops to the emitter bus
+    set ur [expr {$u0 + $resistor_offset}]
+    rect metal2 [expr {$u0 + 0.5}] [expr {$y0 - 0.3}] [expr {$ur + 0.43}] [expr {$y0 + 0.3}]
+    if {$kind eq "reference"} {
+        set emitter_y [expr {$y0 + $slot_bottom($emitter)}]
+        set length [expr {$resistor_offset + [strap $ur [expr {$y0 - 0.3}] $emitter_y]}]
+    } else {
+        lassign $resistor cell resistor_length
+        place $cell [x_of $ur] [expr {$y0 - $resistor_length / 2.0 - 0.2}]
+        set emitter_y [expr {$y0 + $slot_emitter}]
+        set length [expr {$resistor_offset + [strap $ur [expr {$y0 - $resistor_length - 0.4}] $emitter_y]}]
+    }
+    tap_bus $emitter $emitter_y $ur
+    record "$group emitter" [list $emitter $ur $emitter_y $length]
+}
+
+# Bus heights of the next row: three nets above, two below, then the emitter bus
+proc slots {above below emitter_height} {
+    global slot_top slot_bottom slot_emitter top_slots bottom_slots
+    array unset slot_top
+    array unset slot_bottom
+    foreach net $above height $top_slots {
+        set slot_top($net) $height
+    }
+    foreach net $below height $bottom_slots {
+        set slot_bottom($net) $height
+    }
+    set slot_emitter $emitter_height
+}
+
+# A row of tiles centred on u_mid; each tile is {kind collector base emitter}
+proc row {u_mid y0 tiles resistor group} {
+    global tile npn_offset
+    set u_left [expr {$u_mid - [llength $tiles] * $tile / 2.0}]
+    set k 0
+    foreach entry $tiles {
+        lassign $entry kind collector base emitter
+        unit [expr {$u_left + $k * $tile + $npn_offset}] $y0 $kind $collector $base $emitter $resistor $group
+        incr k
+    }
+}
+
+# ABBA ... or BAAB ...
+proc interleaved {a b count flip} {
+    set pattern {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend pattern [expr {((($k + 1) / 2) % 2 == $flip) ? $a : $b}]
+    }
+    return $pattern
+}
+
+proc with_dummies {tiles} {
+    set dummy {dummy gnd gnd gnd}
+    return [concat [list $dummy] $tiles [list $dummy]]
+}
+
+# Substrate tie on a gnd bus
+proc substrate_tie {u y} {
+    global ptap_cell
+    place $ptap_cell [expr {[x_of $u] - 0.39}] [expr {$y - 0.39}]
+    cut via1 $u $y
+    cut via2 $u $y
+}
+
+# Metal4 from one metal3 bus to others, with a via on each
+proc jumper {u heights} {
+    set low [tcl::mathfunc::min {*}$heights]
+    set high [tcl::mathfunc::max {*}$heights]
+    rect metal4 [expr {$u - 0.3}] [expr {$low - 0.3}] [expr {$u + 0.3}] [expr {$high + 0.3}]
+    foreach y $heights {
+        cut via3 $u $y
+    }
+    return [expr {$high - $low}]
+}
+
+# Drawn length from each tap to the nearest connection point of its net
+proc nearest {u points} {
+    set best 1e9
+    foreach point $points {
+        set best [expr {min($best, abs($u - $point))}]
+    }
+    return $best
+}
+
+# One VGA core on the current side
+proc core {names} {
+    global quad_units pair_units tail_units tile array_start row_gap
+    global npn_cell quad_cell pair_cell tail_cell reference_cell capacitor_cell
+    global quad_resistor pair_resistor tail_resistor reference_resistor bypass_capacitor
+    global inner_trunks buses lengths core_top ports
+    array set n $names
+    array unset buses
+    array set buses {}
+    array unset lengths
+    array set lengths {}
+
+    set widest [expr {$pair_units + 2}]
+    set u_mid [expr {$array_start + $widest * $tile / 2.0}]
+    set array_end [expr {$array_start + $widest * $tile}]
+    set quad_emitter [expr {-max(7.0, [lindex $quad_resistor 1] + 1.4)}]
+    set pair_emitter [expr {-([lindex $pair_resistor 1] + 1.4)}]
+    set tail_emitter [expr {-([lindex $tail_resistor 1] + 1.4)}]
+
+    # Tail mirror in three rows, the reference unit in the middle of the middle row
+    set per_row [expr {int(ceil(($tail_units + 1) / 3.0))}]
+    set y [expr {0.25 - $tail_emitter}]
+    set placed 0
+    set tail_rows {}
+    for {set r 0} {$r < 3} {incr r} {
+        set tiles {}
+        for {set k 0} {$k < $per_row} {incr k} {
+            if {$r == 1 && $k == $per_row / 2} {
+                lappend tiles [list reference $n(tail_i) $n(tail_i) $n(ri)]
+            } elseif {$placed < $tail_units} {
+                lappend tiles [list unit $n(ti) $n(tail_i) gnd]
+                incr placed
+            } else {
+                lappend tiles {dummy gnd gnd gnd}
+            }
+        }
+        slots [list $n(ti) $n(tail_i) gnd] [list $n(tail_i) $n(ri)] $tail_emitter
+        row $u_mid $y [with_dummies $tiles] [list $tail_cell [lindex $tail_resistor 1]] tail
+        lappend tail_rows $y
+        set y [expr {$y + 7.5 + $row_gap - $tail_emitter}]
+    }
+
+    # Input pair in two rows, ABBA over BAAB
+    set y [expr {[lindex $tail_rows end] + 7.5 + $row_gap - $pair_emitter}]
+    set pair_rows {}
+    foreach flip {0 1} {
+        set a [list unit $n(ci_p) $n(i_p) $n(ti)]
+        set b [list unit $n(ci_n) $n(i_n) $n(ti)]
+        slots [list $n(ci_p) $n(ci_n) gnd] [list $n(i_p) $n(i_n)] $pair_emitter
+        row $u_mid $y [with_dummies [interleaved $a $b $pair_units $flip]] [list $pair_cell [lindex $pair_resistor 1]] pair
+        lappend pair_rows $y
+        set y [expr {$y + 7.5 + $row_gap - $pair_emitter}]
+    }
+
+    # Quad in four rows: Q1 Q2 as ABBA and BAAB on the outer rows, Q3 Q4 on the inner rows
+    set q1 [list unit out_p $n(pd_ip) $n(ci_p)]
+    set q2 [list unit out_n $n(pd_in) $n(ci_p)]
+    set q3 [list unit out_n $n(pd_ip) $n(ci_n)]
+    set q4 [list unit out_p $n(pd_in) $n(ci_n)]
+    set y [expr {[lindex $pair_rows end] + 7.5 + $row_gap - $quad_emitter}]
+    set quad_rows {}
+    foreach {first second flip} [list $q1 $q2 0 $q3 $q4 0 $q3 $q4 1 $q1 $q2 1] {
+        slots [list out_p out_n gnd] [list $n(pd_ip) $n(pd_in)] $quad_emitter
+        row $u_mid $y [with_dummies [interleaved $first $second $quad_units $flip]] [list $quad_cell [lindex $quad_resistor 1]] quad
+        lappend quad_rows $y
+        set y [expr {$y + 7.5 + $row_gap - $quad_emitter}]
+    }
+    set core_top [expr {[lindex $quad_rows end] + 7.25}]
+
+    # Outer columns: trunks, the reference resistor, the bypass capacitors and a gnd trunk
+    set outer [list $n(tail_i) [expr {$array_end + 1.5}] $n(i_n) [expr {$array_end + 3.0}] \
+        $n(i_p) [expr {$array_end + 4.5}] $n(pd_in) [expr {$array_end + 6.0}] $n(pd_ip) [expr {$array_end + 7.5}]]
+    set reference_u [expr {$array_end + 10.0}]
+    set capacitor_u [expr {$array_end + 22.0}]
+    set gnd_outer [expr {$capacitor_u + [lindex $bypass_capacitor 0] / 2.0 + 4.0}]
+
+    # Reference resistor upright beside the tail, from the reference bus to the gnd bus above it
+    set ri_y [lindex [array names buses $n(ri),*] 0]
+    set ri_y [lindex [split $ri_y ,] 1]
+    set length [lindex $reference_resistor 1]
+    place $reference_cell [x_of $reference_u] [expr {$ri_y + $length / 2.0 + 0.2}]
+    cut via2 $reference_u $ri_y
+    tap_bus $n(ri) $ri_y $reference_u
+    set top_pad [expr {$ri_y + $length + 0.4}]
+    set above {}
+    foreach key [array names buses gnd,*] {
+        set height [lindex [split $key ,] 1]
+        if {$height > $top_pad + 0.5} {lappend above $height}
+    }
+    set gnd_y [tcl::mathfunc::min {*}$above]
+    strap $reference_u $top_pad $gnd_y
+    tap_bus gnd $gnd_y $reference_u
+
+    # Jumpers inside the array for the tail node and the input-pair collectors
+    set ti_points [list [expr {$u_mid - 33.25}] [expr {$u_mid - 23.75}] [expr {$u_mid + 23.75}] [expr {$u_mid + 33.25}]]
+    set ci_points(p) [list [expr {$u_mid - 14.25}] [expr {$u_mid + 4.75}]]
+    set ci_points(n) [list [expr {$u_mid - 4.75}] [expr {$u_mid + 14.25}]]
+    set heights {}
+    foreach key [array names buses $n(ti),*] {lappend heights [lindex [split $key ,] 1]}
+    foreach u $ti_points {
+        set ti_jumper [jumper $u $heights]
+        foreach y $heights {tap_bus $n(ti) $y $u}
+    }
+    foreach side_name {p n} {
+        set net $n(ci_$side_name)
+        set heights {}
+        foreach key [array names buses $net,*] {lappend heights [lindex [split $key ,] 1]}
+        foreach u $ci_points($side_name) {
+            set ci_jumper($side_name) [jumper $u $heights]
+            foreach y $heights {tap_bus $net $y $u}
+        }
+    }
+
+    # Trunks at both ends of the rows
+    array set trunk_u {}
+    foreach {net u} $inner_trunks {lappend trunk_u($net) $u}
+    foreach {net u} $outer {lappend trunk_u($net) $u}
+    lappend trunk_u(gnd) $gnd_outer
+    array set span {}
+    foreach key [array names buses] {
+        lassign [split $key ,] net y
+        if {$net eq "gnd"} {
+            substrate_tie [lindex $trunk_u(gnd) 0] $y
+            lappend buses($key) 0
+        }
+        if {![info exists trunk_u($net)]} continue
+        foreach u $trunk_u($net) {
+            lappend buses($key) $u
+            cut via3 $u $y
+            lappend span($net,$u) $y
+        }
+    }
+
+    # Buses
+    foreach key [array names buses] {
+        lassign [split $key ,] net y
+        set low [tcl::mathfunc::min {*}$buses($key)]
+        set high [tcl::mathfunc::max {*}$buses($key)]
+        rect metal3 [expr {$low - 0.25}] [expr {$y - 0.25}] [expr {$high + 0.25}] [expr {$y + 0.25}]
+    }
+
+    # Bypass capacitors beside the quad, top plates up to topmetal1 and over to their trunks
+    set quad_mid [expr {([lindex $quad_rows 0] + [lindex $quad_rows end]) / 2.0}]
+    set size [lindex $bypass_capacitor 0]
+    set half [expr {$size / 2.0 + 0.6}]
+    foreach net [list $n(pd_ip) $n(pd_in)] offset {1 -1} {
+        set yc [expr {$quad_mid + $offset * ($half + 1.0)}]
+        place $capacitor_cell [x_of $capacitor_u] $yc
+        set u [lindex $trunk_u($net) 0]
+        rect metal6 [expr {$u - 1.0}] [expr {$yc - 1.0}] [expr {$capacitor_u - $half + 2.0}] [expr {$yc + 1.0}]
+        rect metal5 [expr {$u - 0.6}] [expr {$yc - 0.6}] [expr {$u + 0.6}] [expr {$yc + 0.6}]
+        cut via5 $u $yc 0.45
+        cut via4 $u $yc
+        lappend span($net,$u) $yc
+        rect metal5 [expr {$capacitor_u + $half - 0.5}] [expr {$yc - 1.0}] [expr {$gnd_outer + 0.6}] [expr {$yc + 1.0}]
+        cut via4 $gnd_outer $yc
+        lappend span(gnd,$gnd_outer) $yc
+        set cap_y($net) $yc
+    }
+
+    # Trunk metal, with the port trunks run down to the bottom edge
+    set port_nets [list $n(tail_i) $n(i_n) $n(i_p) $n(pd_in) $n(pd_ip) gnd]
+    foreach key [array names span] {
+        lassign [split $key ,] net u
+        set low [tcl::mathfunc::min {*}$span($key)]
+        set high [tcl::mathfunc::max {*}$span($key)]
+        if {$net in $port_nets && $net ne "gnd" || $u == $gnd_outer} {set low 0.0}
+        rect metal4 [expr {$u - 0.3}] [expr {$low - 0.3}] [expr {$u + 0.3}] [expr {$high + 0.3}]
+        set trunk($net,$u) [list $low $high]
+        if {$net in $port_nets && ($net ne "gnd" || $u == $gnd_outer)} {
+            tag $net metal4 [x_of $u] [expr {$low}]
+            lappend ports $net
+        }
+    }
+
+    # Route lengths, from each terminal to its net's nearest trunk or jumper
+    foreach {group key points} [list \
+        "quad emitter" quad_emitter [concat $ci_points(p) $ci_points(n)] \
+        "pair emitter" pair_emitter $ti_points \
+        "quad base" quad_base [list [lindex $trunk_u($n(pd_ip)) 0] [lindex $trunk_u($n(pd_in)) 0]] \
+        "pair base" pair_base [list [lindex $trunk_u($n(i_p)) 0] [lindex $trunk_u($n(i_n)) 0]] \
+        "quad collector" quad_collector [list [dict get $inner_trunks out_p] [dict get $inner_trunks out_n]]] {
+        set values {}
+        foreach entry $lengths($group) {
+            lassign $entry net u y length
+            set along [expr {$length}]
+            set targets {}
+            foreach point $points {
+                if {[info exists buses($net,[round5 $y])] && $point in $buses($net,[round5 $y])} {lappend targets $point}
+            }
+            lappend values [expr {$length + [nearest $u $targets]}]
+        }
+        set route($key) $values
+    }
+    set route(ti_jumper) $ti_jumper
+    set route(ci_jumper) $ci_jumper(p)
+    set route(quad_mid) $quad_mid
+    set route(cap_p) $cap_y($n(pd_ip))
+    return [array get route]
+}
+
+proc summary {name values} {
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    set total 0.0
+    foreach value $values {set total [expr {$total + $value}]}
+    puts [format "layout: %-44s %3d routes, %7.2f to %7.2f um, mean %7.2f um" $name [llength $values] $low $high [expr {$total / [llength $values]}]]
+}
+
+# Read the kit's npn13G2 and ptap1 as they are
+puts "layout: reading the kit's npn13G2"
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+set npn_cell npn13G2
+set ptap_cell ptap1
+
+# Generate the resistors and capacitors
+puts "layout: generating resistors and capacitors"
+set quad_cell [resistor_cell $quad_resistor]
+set pair_cell [resistor_cell $pair_resistor]
+set tail_cell [resistor_cell $tail_resistor]
+set reference_cell [resistor_cell $reference_resistor]
+set load_cell [resistor_cell $load_resistor]
+lassign $bypass_capacitor cap_w cap_l
+set capacitor_cell [device cap_cmim [list w $cap_w l $cap_l nx 1 ny 1]]
+
+load interpolator -silent
+set ports {}
+
+# Draw the I core left of the centre line and the Q core as its mirror image
+puts "layout: drawing the I core"
+set side -1
+array set route_i [core {i_p i_p i_n i_n pd_ip pd_ip pd_in pd_in tail_i tail_i ci_p ci_p ci_n ci_n ti ti ri ri}]
+puts "layout: drawing the Q core"
+set side 1
+array set route_q [core {i_p q_p i_n q_n pd_ip pd_qp pd_in pd_qn tail_i tail_q ci_p cq_p ci_n cq_n ti tq ri rq}]
+
+# Summing load on the centre line: out_p and out_n bars, the two resistors, and vcc above
+puts "layout: drawing the load"
+set side 1
+lassign $load_resistor load_w load_l
+set load_y [expr {$core_top + 3.0}]
+set out_p_u [dict get $inner_trunks out_p]
+set out_n_u [dict get $inner_trunks out_n]
+paint_box metal5 [expr {-$out_p_u - 0.5}] [expr {$load_y - 2.0}] [expr {$out_p_u + 0.5}] [expr {$load_y - 1.0}]
+paint_box metal5 [expr {-$out_n_u - 0.5}] [expr {$load_y + 1.0}] [expr {$out_n_u + 0.5}] [expr {$load_y + 2.0}]
+foreach sign {-1 1} {
+    set side $sign
+    rect metal4 [expr {$out_p_u - 0.3}] [lindex $route_i(quad_mid) 0] [expr {$out_p_u + 0.3}] [expr {$load_y - 1.2}]
+    cut via4 $out_p_u [expr {$load_y - 1.5}]
+    rect metal4 [expr {$out_n_u - 0.3}] [lindex $route_i(quad_mid) 0] [expr {$out_n_u + 0.3}] [expr {$load_y + 1.8}]
+    cut via4 $out_n_u [expr {$load_y + 1.5}]
+}
+set side 1
+foreach {u net_y} [list -2.5 [expr {$load_y - 1.5}] 2.5 [expr {$load_y + 1.5}]] {
+    place $load_cell $u [expr {$load_y + $load_l / 2.0 + 0.2}]
+    paint_box metal2 [expr {$u - 0.3}] [expr {min($load_y, $net_y) - 0.2}] [expr {$u + 0.3}] [expr {max($load_y, $net_y) + 0.2}]
+    foreach layer {via2 via3 via4} {cut $layer $u $net_y}
+    set top_pad [expr {$load_y + $load_l + 0.4}]
+    foreach layer {via2 via3 via4} {cut $layer $u $top_pad}
+}
+set vcc_y [expr {$load_y + $load_l + 0.4}]
+paint_box metal5 -5.0 [expr {$vcc_y - 0.6}] 5.0 [expr {$vcc_y + 0.6}]
+tag out_p metal5 0 [expr {$load_y - 1.5}]
+tag out_n metal5 0 [expr {$load_y + 1.5}]
+tag vcc metal5 0 $vcc_y
+
+# Route lengths
+set load_route [expr {$load_y - 1.5 - [lindex $route_i(quad_mid) 0] + $out_p_u - 2.5}]
+puts "layout: route lengths from each terminal to its trunk or jumper"
+foreach {name key} {"input-pair emitter to the tail node" pair_emitter "quad emitter to the input-pair collector" quad_emitter \
+        "input-pair base to its port trunk" pair_base "quad base to its port trunk" quad_base "quad collector to its output trunk" quad_collector} {
+    summary "I $name" $route_i($key)
+    summary "Q $name" $route_q($key)
+}
+puts [format "layout: %-44s %7.2f um" "tail-node jumper, each" $route_i(ti_jumper)]
+puts [format "layout: %-44s %7.2f um" "input-pair collector jumper, each" $route_i(ci_jumper)]
+foreach net {out_p out_n} u [list $out_p_u $out_n_u] bar [list [expr {$load_y - 1.5}] [expr {$load_y + 1.5}]] {
+    set from_trunk [expr {$bar - [lindex $route_i(quad_mid) 0] + abs($u - 2.5)}]
+    puts [format "layout: %-44s %7.2f um from the middle of the quad, each core" "load route to $net" $from_trunk]
+}
+
+# Write the GDS
+select top cell
+set bounds [box values]
+puts [format "layout: interpolator is %.2f um by %.2f um" [expr {[lindex $bounds 2] - [lindex $bounds 0]}] [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]
+file mkdir [file dirname $output]
+gds write $output
+puts "layout: wrote $output"
+quit -noprompt

@@ -1,0 +1,2 @@
+* Core wire loads with the extracted core, which holds them
+.param core_wires=0

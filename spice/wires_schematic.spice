@@ -1,0 +1,2 @@
+* Core wire loads with the schematic core
+.param core_wires=1
