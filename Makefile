@@ -6,6 +6,7 @@ BENCHES := sparam noise function p1db power drift stability hybrid vga_law noise
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set undo_type memory'
 CONFIG := signoff/rubiqa.toml
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 
 export PDK ?= ihp-sg13g2
 
@@ -32,9 +33,9 @@ build/benches/codes_pwl.spice: scripts/codes.py scripts/rfmeas.py
 	$(PYTHON) scripts/codes.py --output $@
 
 # Seed Newton at the typical operating point of the current netlists
-build/benches/nodeset.spice: $(NETLISTS) scripts/seed.py spice/rubiqa.spice spice/inductor.spice benches/fixture.spice
+build/benches/nodeset.spice: $(NETLISTS) scripts/seed.py spice/rubiqa.spice spice/inductor.spice spice/wires_schematic.spice benches/fixture.spice
 	@mkdir -p $(@D)
-	$(PYTHON) scripts/seed.py --output $@ --block-output build/benches/nodeset_block.spice
+	$(PYTHON) scripts/seed.py --output $@ --core-output build/benches/nodeset_core.spice --block-output build/benches/nodeset_block.spice
 
 # Every bench once at the typical corner, then the 16-state table
 sim: netlists benches
@@ -62,6 +63,10 @@ build/layout/interpolator.gds: layout/interpolator.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/interpolator.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep "^layout:" build/layout/magic.log
 	@test -s $@ || { echo "no layout written"; exit 1; }
+
+# Picture of the core for the documentation
+layout-png: build/layout/interpolator.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/interpolator.gds doc/layout.png
 
 clean:
 	rm -rf build

@@ -22,12 +22,17 @@ set npn_offset 3.6
 set resistor_offset 4.6
 set row_gap 0.5
 
-# Bus heights about a unit's emitter
-set top_slots {5.0 6.0 7.0}
-set bottom_slots {-5.0 -6.0}
+# Metal3 buses, with their heights about a unit's emitter
+set bus_width 0.4
+set bus_pitch 1.5
+set top_slots [list 5.0 [expr {5.0 + $bus_pitch}] [expr {5.0 + 2 * $bus_pitch}]]
+set bottom_slots [list -5.0 [expr {-5.0 - $bus_pitch}]]
+set row_top [expr {5.0 + 2 * $bus_pitch + $bus_width / 2.0}]
+set trunk_pitch 2.0
 
 # Trunk columns, from the centre line outward
-set inner_trunks {out_p 4.0 out_n 5.5 gnd 7.0}
+set inner_trunks {out_p 4.0 out_n 5.5}
+set tie_u 7.0
 set array_start 8.5
 
 proc round5 {value} {
@@ -198,7 +203,7 @@ proc substrate_tie {u y} {
 }
 
 # Metal4 from one metal3 bus to others, with a via on each
-proc jumper {u heights} {
+proc jumper {u net heights} {
     set low [tcl::mathfunc::min {*}$heights]
     set high [tcl::mathfunc::max {*}$heights]
     rect metal4 [expr {$u - 0.3}] [expr {$low - 0.3}] [expr {$u + 0.3}] [expr {$high + 0.3}]
@@ -222,7 +227,7 @@ proc core {names} {
     global quad_units pair_units tail_units tile array_start row_gap
     global npn_cell quad_cell pair_cell tail_cell reference_cell capacitor_cell
     global quad_resistor pair_resistor tail_resistor reference_resistor bypass_capacitor
-    global inner_trunks buses lengths core_top ports
+    global inner_trunks tie_u top_slots row_top bus_width bus_pitch trunk_pitch buses lengths core_top ports
     array set n $names
     array unset buses
     array set buses {}
@@ -232,13 +237,13 @@ proc core {names} {
     set widest [expr {$pair_units + 2}]
     set u_mid [expr {$array_start + $widest * $tile / 2.0}]
     set array_end [expr {$array_start + $widest * $tile}]
-    set quad_emitter [expr {-max(7.0, [lindex $quad_resistor 1] + 1.4)}]
+    set quad_emitter [expr {-max(5.0 + 2 * $bus_pitch, [lindex $quad_resistor 1] + 1.4)}]
     set pair_emitter [expr {-([lindex $pair_resistor 1] + 1.4)}]
     set tail_emitter [expr {-([lindex $tail_resistor 1] + 1.4)}]
 
     # Tail mirror in three rows, the reference unit in the middle of the middle row
     set per_row [expr {int(ceil(($tail_units + 1) / 3.0))}]
-    set y [expr {0.25 - $tail_emitter}]
+    set y [expr {$bus_width / 2.0 - $tail_emitter}]
     set placed 0
     set tail_rows {}
     for {set r 0} {$r < 3} {incr r} {
@@ -256,19 +261,23 @@ proc core {names} {
         slots [list $n(ti) $n(tail_i) gnd] [list $n(tail_i) $n(ri)] $tail_emitter
         row $u_mid $y [with_dummies $tiles] [list $tail_cell [lindex $tail_resistor 1]] tail
         lappend tail_rows $y
-        set y [expr {$y + 7.5 + $row_gap - $tail_emitter}]
+        set y [expr {$y + $row_top + $row_gap + $bus_width / 2.0 - $tail_emitter}]
     }
 
     # Input pair in two rows, ABBA over BAAB
-    set y [expr {[lindex $tail_rows end] + 7.5 + $row_gap - $pair_emitter}]
+    set y [expr {[lindex $tail_rows end] + $row_top + $row_gap + $bus_width / 2.0 - $pair_emitter}]
     set pair_rows {}
     foreach flip {0 1} {
         set a [list unit $n(ci_p) $n(i_p) $n(ti)]
         set b [list unit $n(ci_n) $n(i_n) $n(ti)]
-        slots [list $n(ci_p) $n(ci_n) gnd] [list $n(i_p) $n(i_n)] $pair_emitter
+        if {$flip} {
+            slots [list $n(ci_n) $n(ci_p) gnd] [list $n(i_n) $n(i_p)] $pair_emitter
+        } else {
+            slots [list $n(ci_p) $n(ci_n) gnd] [list $n(i_p) $n(i_n)] $pair_emitter
+        }
         row $u_mid $y [with_dummies [interleaved $a $b $pair_units $flip]] [list $pair_cell [lindex $pair_resistor 1]] pair
         lappend pair_rows $y
-        set y [expr {$y + 7.5 + $row_gap - $pair_emitter}]
+        set y [expr {$y + $row_top + $row_gap + $bus_width / 2.0 - $pair_emitter}]
     }
 
     # Quad in four rows: Q1 Q2 as ABBA and BAAB on the outer rows, Q3 Q4 on the inner rows
@@ -276,21 +285,32 @@ proc core {names} {
     set q2 [list unit out_n $n(pd_in) $n(ci_p)]
     set q3 [list unit out_n $n(pd_ip) $n(ci_n)]
     set q4 [list unit out_p $n(pd_in) $n(ci_n)]
-    set y [expr {[lindex $pair_rows end] + 7.5 + $row_gap - $quad_emitter}]
+    set y [expr {[lindex $pair_rows end] + $row_top + $row_gap + $bus_width / 2.0 - $quad_emitter}]
     set quad_rows {}
+    # Swap the bus order on every other row, so that each net sees the same neighbours
+    set order 0
     foreach {first second flip} [list $q1 $q2 0 $q3 $q4 0 $q3 $q4 1 $q1 $q2 1] {
-        slots [list out_p out_n gnd] [list $n(pd_ip) $n(pd_in)] $quad_emitter
+        if {$order % 2} {
+            slots [list out_n out_p gnd] [list $n(pd_in) $n(pd_ip)] $quad_emitter
+        } else {
+            slots [list out_p out_n gnd] [list $n(pd_ip) $n(pd_in)] $quad_emitter
+        }
+        incr order
         row $u_mid $y [with_dummies [interleaved $first $second $quad_units $flip]] [list $quad_cell [lindex $quad_resistor 1]] quad
         lappend quad_rows $y
-        set y [expr {$y + 7.5 + $row_gap - $quad_emitter}]
+        set y [expr {$y + $row_top + $row_gap + $bus_width / 2.0 - $quad_emitter}]
     }
-    set core_top [expr {[lindex $quad_rows end] + 7.25}]
+    set core_top [expr {[lindex $quad_rows end] + $row_top}]
 
     # Outer columns: trunks, the reference resistor, the bypass capacitors and a gnd trunk
-    set outer [list $n(tail_i) [expr {$array_end + 1.5}] $n(i_n) [expr {$array_end + 3.0}] \
-        $n(i_p) [expr {$array_end + 4.5}] $n(pd_in) [expr {$array_end + 6.0}] $n(pd_ip) [expr {$array_end + 7.5}]]
-    set reference_u [expr {$array_end + 10.0}]
-    set capacitor_u [expr {$array_end + 22.0}]
+    set outer {}
+    set u $array_end
+    foreach net [list $n(tail_i) $n(i_n) $n(i_p) $n(pd_in) $n(pd_ip)] {
+        set u [expr {$u + $trunk_pitch}]
+        lappend outer $net $u
+    }
+    set reference_u [expr {$u + 2.5}]
+    set capacitor_u [expr {$reference_u + 12.0}]
     set gnd_outer [expr {$capacitor_u + [lindex $bypass_capacitor 0] / 2.0 + 4.0}]
 
     # Reference resistor upright beside the tail, from the reference bus to the gnd bus above it
@@ -311,13 +331,14 @@ proc core {names} {
     tap_bus gnd $gnd_y $reference_u
 
     # Jumpers inside the array for the tail node and the input-pair collectors
-    set ti_points [list [expr {$u_mid - 33.25}] [expr {$u_mid - 23.75}] [expr {$u_mid + 23.75}] [expr {$u_mid + 33.25}]]
-    set ci_points(p) [list [expr {$u_mid - 14.25}] [expr {$u_mid + 4.75}]]
-    set ci_points(n) [list [expr {$u_mid - 4.75}] [expr {$u_mid + 14.25}]]
+    set ti_points {}
+    for {set k -4} {$k <= 4} {incr k} {lappend ti_points [expr {$u_mid + $k * $tile}]}
+    set ci_points(p) [list [expr {$u_mid - 1.5 * $tile}] [expr {$u_mid + 0.5 * $tile}] [expr {$u_mid + 2.5 * $tile}]]
+    set ci_points(n) [list [expr {$u_mid + 1.5 * $tile}] [expr {$u_mid - 0.5 * $tile}] [expr {$u_mid - 2.5 * $tile}]]
     set heights {}
     foreach key [array names buses $n(ti),*] {lappend heights [lindex [split $key ,] 1]}
     foreach u $ti_points {
-        set ti_jumper [jumper $u $heights]
+        jumper $u $n(ti) $heights
         foreach y $heights {tap_bus $n(ti) $y $u}
     }
     foreach side_name {p n} {
@@ -325,7 +346,7 @@ proc core {names} {
         set heights {}
         foreach key [array names buses $net,*] {lappend heights [lindex [split $key ,] 1]}
         foreach u $ci_points($side_name) {
-            set ci_jumper($side_name) [jumper $u $heights]
+            jumper $u $net $heights
             foreach y $heights {tap_bus $net $y $u}
         }
     }
@@ -339,8 +360,8 @@ proc core {names} {
     foreach key [array names buses] {
         lassign [split $key ,] net y
         if {$net eq "gnd"} {
-            substrate_tie [lindex $trunk_u(gnd) 0] $y
-            lappend buses($key) 0
+            substrate_tie $tie_u $y
+            lappend buses($key) 0 $tie_u
         }
         if {![info exists trunk_u($net)]} continue
         foreach u $trunk_u($net) {
@@ -355,7 +376,8 @@ proc core {names} {
         lassign [split $key ,] net y
         set low [tcl::mathfunc::min {*}$buses($key)]
         set high [tcl::mathfunc::max {*}$buses($key)]
-        rect metal3 [expr {$low - 0.25}] [expr {$y - 0.25}] [expr {$high + 0.25}] [expr {$y + 0.25}]
+        set half [expr {$bus_width / 2.0}]
+        rect metal3 [expr {$low - 0.2}] [expr {$y - $half}] [expr {$high + 0.2}] [expr {$y + $half}]
     }
 
     # Bypass capacitors beside the quad, top plates up to topmetal1 and over to their trunks
@@ -377,13 +399,12 @@ proc core {names} {
         set cap_y($net) $yc
     }
 
-    # Trunk metal, with the port trunks run down to the bottom edge
+    # Trunk metal, each port labelled at its trunk's lower end
     set port_nets [list $n(tail_i) $n(i_n) $n(i_p) $n(pd_in) $n(pd_ip) gnd]
     foreach key [array names span] {
         lassign [split $key ,] net u
         set low [tcl::mathfunc::min {*}$span($key)]
         set high [tcl::mathfunc::max {*}$span($key)]
-        if {$net in $port_nets && $net ne "gnd" || $u == $gnd_outer} {set low 0.0}
         rect metal4 [expr {$u - 0.3}] [expr {$low - 0.3}] [expr {$u + 0.3}] [expr {$high + 0.3}]
         set trunk($net,$u) [list $low $high]
         if {$net in $port_nets && ($net ne "gnd" || $u == $gnd_outer)} {
@@ -392,38 +413,65 @@ proc core {names} {
         }
     }
 
-    # Route lengths, from each terminal to its net's nearest trunk or jumper
-    foreach {group key points} [list \
-        "quad emitter" quad_emitter [concat $ci_points(p) $ci_points(n)] \
-        "pair emitter" pair_emitter $ti_points \
-        "quad base" quad_base [list [lindex $trunk_u($n(pd_ip)) 0] [lindex $trunk_u($n(pd_in)) 0]] \
-        "pair base" pair_base [list [lindex $trunk_u($n(i_p)) 0] [lindex $trunk_u($n(i_n)) 0]] \
-        "quad collector" quad_collector [list [dict get $inner_trunks out_p] [dict get $inner_trunks out_n]]] {
-        set values {}
+    # Route lengths: emitters through the nearest jumper to the nearest collector of the stage below
+    set tail_top [expr {[lindex $tail_rows end] + [lindex $top_slots 0]}]
+    set route(pair_emitter) {}
+    foreach entry $lengths(pair emitter) {
+        lassign $entry net u y length
+        set tail_collectors {}
+        foreach other $lengths(tail collector) {
+            lassign $other other_net other_u other_y
+            if {$other_net eq $net && abs($other_y - $tail_top) < 0.01} {lappend tail_collectors $other_u}
+        }
+        set best 1e9
+        foreach point $ti_points {
+            set best [expr {min($best, abs($u - $point) + abs($y - $tail_top) + [nearest $point $tail_collectors])}]
+        }
+        lappend route(pair_emitter) [expr {$length + $best}]
+    }
+    set route(quad_emitter) {}
+    foreach entry $lengths(quad emitter) {
+        lassign $entry net u y length
+        set side_name [expr {$net eq $n(ci_p) ? "p" : "n"}]
+        set pair_top -1e9
+        foreach other $lengths(pair collector) {
+            lassign $other other_net other_u other_y
+            if {$other_net eq $net} {set pair_top [expr {max($pair_top, $other_y)}]}
+        }
+        set pair_collectors {}
+        foreach other $lengths(pair collector) {
+            lassign $other other_net other_u other_y
+            if {$other_net eq $net && abs($other_y - $pair_top) < 0.01} {lappend pair_collectors $other_u}
+        }
+        set best 1e9
+        foreach point $ci_points($side_name) {
+            set best [expr {min($best, abs($u - $point) + abs($y - $pair_top) + [nearest $point $pair_collectors])}]
+        }
+        lappend route(quad_emitter) [expr {$length + $best}]
+    }
+
+    # Bases to their port trunks, collectors to the output trunks
+    foreach {group key} {"quad base" quad_base "pair base" pair_base "quad collector" quad_collector} {
+        set route($key) {}
         foreach entry $lengths($group) {
             lassign $entry net u y length
-            set along [expr {$length}]
-            set targets {}
-            foreach point $points {
-                if {[info exists buses($net,[round5 $y])] && $point in $buses($net,[round5 $y])} {lappend targets $point}
-            }
-            lappend values [expr {$length + [nearest $u $targets]}]
+            set trunk_at [lindex $trunk_u($net) 0]
+            lappend route($key) [list [expr {$length + abs($u - $trunk_at)}] $y $net]
         }
-        set route($key) $values
     }
-    set route(ti_jumper) $ti_jumper
-    set route(ci_jumper) $ci_jumper(p)
     set route(quad_mid) $quad_mid
-    set route(cap_p) $cap_y($n(pd_ip))
     return [array get route]
 }
 
 proc summary {name values} {
-    set low [tcl::mathfunc::min {*}$values]
-    set high [tcl::mathfunc::max {*}$values]
+    set values [lsort -real $values]
     set total 0.0
     foreach value $values {set total [expr {$total + $value}]}
-    puts [format "layout: %-44s %3d routes, %7.2f to %7.2f um, mean %7.2f um" $name [llength $values] $low $high [expr {$total / [llength $values]}]]
+    puts [format "layout: %-40s %2d routes, %6.1f to %6.1f um, mean %6.1f um" $name [llength $values] \
+        [lindex $values 0] [lindex $values end] [expr {$total / [llength $values]}]]
+    set text {}
+    foreach value $values {lappend text [format %.1f $value]}
+    puts "layout:     [join $text { }]"
 }
 
 # Read the kit's npn13G2 and ptap1 as they are
@@ -485,18 +533,27 @@ tag out_n metal5 0 [expr {$load_y + 1.5}]
 tag vcc metal5 0 $vcc_y
 
 # Route lengths
-set load_route [expr {$load_y - 1.5 - [lindex $route_i(quad_mid) 0] + $out_p_u - 2.5}]
-puts "layout: route lengths from each terminal to its trunk or jumper"
-foreach {name key} {"input-pair emitter to the tail node" pair_emitter "quad emitter to the input-pair collector" quad_emitter \
-        "input-pair base to its port trunk" pair_base "quad base to its port trunk" quad_base "quad collector to its output trunk" quad_collector} {
-    summary "I $name" $route_i($key)
-    summary "Q $name" $route_q($key)
-}
-puts [format "layout: %-44s %7.2f um" "tail-node jumper, each" $route_i(ti_jumper)]
-puts [format "layout: %-44s %7.2f um" "input-pair collector jumper, each" $route_i(ci_jumper)]
-foreach net {out_p out_n} u [list $out_p_u $out_n_u] bar [list [expr {$load_y - 1.5}] [expr {$load_y + 1.5}]] {
-    set from_trunk [expr {$bar - [lindex $route_i(quad_mid) 0] + abs($u - 2.5)}]
-    puts [format "layout: %-44s %7.2f um from the middle of the quad, each core" "load route to $net" $from_trunk]
+puts "layout: route lengths in um"
+set bar_y(out_p) [expr {$load_y - 1.5}]
+set bar_y(out_n) [expr {$load_y + 1.5}]
+foreach core {I Q} {
+    array set route [array get route_[string tolower $core]]
+    summary "$core input-pair emitter to the tail" $route(pair_emitter)
+    summary "$core quad emitter to the input pair" $route(quad_emitter)
+    foreach {name key} {"input-pair base to its trunk" pair_base "quad base to its trunk" quad_base} {
+        set values {}
+        foreach entry $route($key) {lappend values [lindex $entry 0]}
+        summary "$core $name" $values
+    }
+    foreach net {out_p out_n} u [list $out_p_u $out_n_u] {
+        set values {}
+        foreach entry $route(quad_collector) {
+            lassign $entry length y collector_net
+            if {$collector_net ne $net} continue
+            lappend values [expr {$length + ($bar_y($net) - $y) + abs($u - 2.5) + 1.5}]
+        }
+        summary "$core quad collector to the $net load" $values
+    }
 }
 
 # Write the GDS

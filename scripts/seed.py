@@ -62,6 +62,14 @@ def node_voltages(operating_point):
     return {name: value for name, value in values.items() if "#" not in name}
 
 
+def inside_core(name):
+    """A node of the core's devices or unit emitters, which its extracted layout names otherwise."""
+    if not name.startswith("xdut.xcore."):
+        return False
+    rest = name[len("xdut.xcore."):]
+    return "." in rest or "[" in rest
+
+
 def nodeset_lines(states):
     """.nodeset lines for every node, chosen by seed_state where the states differ."""
     names = sorted(states[0])
@@ -84,6 +92,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--root", default=".", help="project folder")
     parser.add_argument("--output", required=True, help="nodeset file for decks with the rubiqa fixture")
+    parser.add_argument("--core-output", required=True,
+                        help="nodeset file for the core's inner nodes, for decks with the core's schematic only")
     parser.add_argument("--block-output", required=True,
                         help="the same nodes seen from a block testbench, without the xdut level")
     args = parser.parse_args(argv)
@@ -130,11 +140,16 @@ def main(argv=None):
             print(f"seed: {error}", file=sys.stderr)
             return 1
 
-    Path(args.output).write_text(header + ".param seed_state=0\n" + "\n".join(lines) + "\n")
+    # The core's inner nodes go in a file of their own, since the extracted core has other names for them
+    inner = [line for line in lines if inside_core(line[len(".nodeset v("):line.index(")")])]
+    outer = [line for line in lines if line not in inner]
+    Path(args.output).write_text(header + ".param seed_state=0\n" + "\n".join(outer) + "\n")
+    Path(args.core_output).write_text(header + "\n".join(inner) + "\n")
     block = [f".nodeset v({name[5:]})={value:.6g}" for name, value in sorted(states[0].items())
              if name.startswith("xdut.")]
     Path(args.block_output).write_text(header + "\n".join(block) + "\n")
-    print(f"seed: wrote {len(lines)} nodes to {args.output} and {len(block)} to {args.block_output}")
+    print(f"seed: wrote {len(outer)} nodes to {args.output}, {len(inner)} to {args.core_output} "
+          f"and {len(block)} to {args.block_output}")
     return 0
 
 
