@@ -357,10 +357,14 @@ proc core {names} {
     foreach {net u} $outer {lappend trunk_u($net) $u}
     lappend trunk_u(gnd) $gnd_outer
     array set span {}
-    foreach key [array names buses] {
+    set ties {}
+    foreach key [lsort [array names buses]] {
         lassign [split $key ,] net y
         if {$net eq "gnd"} {
-            substrate_tie $tie_u $y
+            if {[nearest $y $ties] > 2.0} {
+                substrate_tie $tie_u $y
+                lappend ties $y
+            }
             lappend buses($key) 0 $tie_u
         }
         if {![info exists trunk_u($net)]} continue
