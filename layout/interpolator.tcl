@@ -16,13 +16,15 @@ set bypass_capacitor {18 18}
 set output build/layout/interpolator.gds
 if {[info exists env(LAYOUT_GDS)]} {set output $env(LAYOUT_GDS)}
 
-# Unit tile: npn13G2 on the left, its emitter resistor on the right
-set tile 9.5
-set npn_offset 3.6
-set resistor_offset 4.6
+# Unit tile: the npn13G2 with its emitter resistor upright below it
+set tile 7.1
+set npn_offset 3.55
+set resistor_x 0.5
+set resistor_drop 4.5
+set base_x -0.675
 set row_gap 0.5
 
-# Metal3 buses, with their heights about a unit's emitter
+# Metal3 buses: collector tracks on one side of a row, base tracks on the other
 set bus_width 0.4
 set bus_pitch 1.5
 set top_slots [list 5.0 [expr {5.0 + $bus_pitch}] [expr {5.0 + 2 * $bus_pitch}]]
@@ -63,9 +65,9 @@ proc cut {layer u y {half 0.2}} {
     rect $layer [expr {$u - $half}] [expr {$y - $half}] [expr {$u + $half}] [expr {$y + $half}]
 }
 
-proc place {cell x y} {
+proc place {cell x y {orientation 0}} {
     box [round5 $x]um [round5 $y]um [round5 $x]um [round5 $y]um
-    getcell $cell child 0 0
+    getcell $cell $orientation child 0 0
 }
 
 proc tag {name layer x y} {
@@ -111,44 +113,48 @@ proc strap {u y_from y_to} {
     return [expr {abs($y_to - $y_from)}]
 }
 
-# One npn13G2 unit with its own emitter resistor; a dummy has every terminal on gnd
-proc unit {u0 y0 kind collector base emitter resistor group} {
-    global npn_cell resistor_offset slot_top slot_bottom slot_emitter
-    place $npn_cell [x_of $u0] $y0
+# One npn13G2 unit with its own emitter resistor; a dummy has every terminal on gnd.
+# A row with dir -1 is upside down, its collectors below and its resistors above.
+proc unit {u0 y0 dir kind collector base emitter resistor group} {
+    global npn_cell resistor_x resistor_drop base_x slot_top slot_bottom slot_emitter
+    place $npn_cell [x_of $u0] $y0 [expr {$dir > 0 ? 0 : "v"}]
 
-    # Collector up to its bus
-    set collector_y [expr {$y0 + $slot_top($collector)}]
-    rect metal1 [expr {$u0 - 0.3}] [expr {$y0 + 1.01}] [expr {$u0 + 0.3}] [expr {$y0 + 4.3}]
-    cut via1 $u0 [expr {$y0 + 4.1}]
-    set collector_length [expr {2.9 + [strap $u0 [expr {$y0 + 3.9}] $collector_y]}]
-    tap_bus $collector $collector_y $u0
+    # Collector to its bus, off centre so that the facing row's straps pass alongside
+    set uc [expr {$u0 - $dir * 0.35}]
+    set collector_y [expr {$y0 + $dir * $slot_top($collector)}]
+    rect metal1 [expr {$uc - 0.3}] [expr {$y0 + $dir * 1.01}] [expr {$uc + 0.3}] [expr {$y0 + $dir * 4.3}]
+    cut via1 $uc [expr {$y0 + $dir * 4.1}]
+    set collector_length [expr {2.9 + [strap $uc [expr {$y0 + $dir * 3.9}] $collector_y]}]
+    tap_bus $collector $collector_y $uc
     if {$kind eq "dummy"} {
-        rect metal1 [expr {$u0 - 0.925}] [expr {$y0 - 1.26}] [expr {$u0 - 0.625}] [expr {$y0 + 1.25}]
-        rect metal2 [expr {$u0 + 0.5}] [expr {$y0 + 0.5}] [expr {$u0 + 0.9}] [expr {$y0 + 4.3}]
-        rect metal2 [expr {$u0 - 0.2}] [expr {$y0 + 3.9}] [expr {$u0 + 0.9}] [expr {$y0 + 4.3}]
+        rect metal1 [expr {$u0 - 0.925}] [expr {$y0 - $dir * 1.26}] [expr {$u0 - 0.625}] [expr {$y0 + $dir * 1.25}]
+        rect metal2 [expr {$u0 + 0.5}] [expr {$y0 + $dir * 0.5}] [expr {$u0 + 0.9}] [expr {$y0 + $dir * 4.3}]
+        rect metal2 [expr {$uc - 0.2}] [expr {$y0 + $dir * 3.9}] [expr {$u0 + 0.9}] [expr {$y0 + $dir * 4.3}]
         return
     }
-    record "$group collector" [list $collector $u0 $collector_y $collector_length]
+    record "$group collector" [list $collector $uc $collector_y $collector_length]
 
-    # Base down to its bus
-    set base_y [expr {$y0 + $slot_bottom($base)}]
-    rect metal1 [expr {$u0 - 0.3}] [expr {$y0 - 4.3}] [expr {$u0 + 0.3}] [expr {$y0 - 1.02}]
-    cut via1 $u0 [expr {$y0 - 4.1}]
-    set base_length [expr {2.9 + [strap $u0 [expr {$y0 - 3.9}] $base_y]}]
-    tap_bus $base $base_y $u0
-    record "$group base" [list $base $u0 $base_y $base_length]
+    # Base to its bus, from the left half of the base contact
+    set base_y [expr {$y0 - $dir * abs($slot_bottom($base))}]
+    set ub [expr {$u0 + $base_x}]
+    rect metal1 [expr {$u0 - 0.975}] [expr {$y0 - $dir * 1.02}] [expr {$u0 - 0.375}] [expr {$y0 - $dir * 4.3}]
+    cut via1 $ub [expr {$y0 - $dir * 4.1}]
+    set base_length [expr {2.9 + [strap $ub [expr {$y0 - $dir * 3.9}] $base_y]}]
+    tap_bus $base $base_y $ub
+    record "$group base" [list $base $ub $base_y $base_length]
 
-    # Emitter sideways to its resistor, whose far end drops to the emitter bus
-    set ur [expr {$u0 + $resistor_offset}]
-    rect metal2 [expr {$u0 + 0.5}] [expr {$y0 - 0.3}] [expr {$ur + 0.43}] [expr {$y0 + 0.3}]
+    # Emitter down to its resistor, whose far end drops to the emitter bus
+    set ur [expr {$u0 + $resistor_x}]
+    set near_y [expr {$y0 - $dir * $resistor_drop}]
+    rect metal2 [expr {$ur - 0.2}] [expr {$y0 - $dir * 0.3}] [expr {$ur + 0.2}] [expr {$near_y - $dir * 0.15}]
     if {$kind eq "reference"} {
-        set emitter_y [expr {$y0 + $slot_bottom($emitter)}]
-        set length [expr {$resistor_offset + [strap $ur [expr {$y0 - 0.3}] $emitter_y]}]
+        set emitter_y [expr {$y0 - $dir * abs($slot_bottom($emitter))}]
+        set length [expr {[strap $ur [expr {$y0 - $dir * 0.3}] $emitter_y]}]
     } else {
         lassign $resistor cell resistor_length
-        place $cell [x_of $ur] [expr {$y0 - $resistor_length / 2.0 - 0.2}]
-        set emitter_y [expr {$y0 + $slot_emitter}]
-        set length [expr {$resistor_offset + [strap $ur [expr {$y0 - $resistor_length - 0.4}] $emitter_y]}]
+        place $cell [x_of $ur] [expr {$near_y - $dir * ($resistor_length / 2.0 + 0.2)}]
+        set emitter_y [expr {$y0 - $dir * abs($slot_emitter)}]
+        set length [expr {$resistor_drop + [strap $ur [expr {$near_y - $dir * ($resistor_length + 0.4)}] $emitter_y]}]
     }
     tap_bus $emitter $emitter_y $ur
     record "$group emitter" [list $emitter $ur $emitter_y $length]
@@ -169,13 +175,13 @@ proc slots {above below emitter_height} {
 }
 
 # A row of tiles centred on u_mid; each tile is {kind collector base emitter}
-proc row {u_mid y0 tiles resistor group} {
+proc row {u_mid y0 dir tiles resistor group} {
     global tile npn_offset
     set u_left [expr {$u_mid - [llength $tiles] * $tile / 2.0}]
     set k 0
     foreach entry $tiles {
         lassign $entry kind collector base emitter
-        unit [expr {$u_left + $k * $tile + $npn_offset}] $y0 $kind $collector $base $emitter $resistor $group
+        unit [expr {$u_left + $k * $tile + $npn_offset}] $y0 $dir $kind $collector $base $emitter $resistor $group
         incr k
     }
 }
@@ -227,7 +233,7 @@ proc core {names} {
     global quad_units pair_units tail_units tile array_start row_gap
     global npn_cell quad_cell pair_cell tail_cell reference_cell capacitor_cell
     global quad_resistor pair_resistor tail_resistor reference_resistor bypass_capacitor
-    global inner_trunks tie_u top_slots row_top bus_width bus_pitch trunk_pitch buses lengths core_top ports
+    global resistor_drop inner_trunks tie_u top_slots row_top bus_width bus_pitch trunk_pitch buses lengths core_top ports
     array set n $names
     array unset buses
     array set buses {}
@@ -237,13 +243,18 @@ proc core {names} {
     set widest [expr {$pair_units + 2}]
     set u_mid [expr {$array_start + $widest * $tile / 2.0}]
     set array_end [expr {$array_start + $widest * $tile}]
-    set quad_emitter [expr {-max(5.0 + 2 * $bus_pitch, [lindex $quad_resistor 1] + 1.4)}]
-    set pair_emitter [expr {-([lindex $pair_resistor 1] + 1.4)}]
-    set tail_emitter [expr {-([lindex $tail_resistor 1] + 1.4)}]
+
+    # Emitter-bus heights below each kind of row, and each row's extent on that side
+    set drop [expr {$resistor_drop + 1.4}]
+    set quad_emitter [expr {-max(5.0 + 2 * $bus_pitch, [lindex $quad_resistor 1] + $drop)}]
+    set pair_emitter [expr {-([lindex $pair_resistor 1] + $drop)}]
+    set tail_emitter [expr {-([lindex $tail_resistor 1] + $drop)}]
+    set half [expr {$bus_width / 2.0}]
+    set shared [expr {2 * [lindex $top_slots 0] + 2 * $bus_pitch}]
 
     # Tail mirror in three rows, the reference unit in the middle of the middle row
     set per_row [expr {int(ceil(($tail_units + 1) / 3.0))}]
-    set y [expr {$bus_width / 2.0 - $tail_emitter}]
+    set y [expr {$half - $tail_emitter}]
     set placed 0
     set tail_rows {}
     for {set r 0} {$r < 3} {incr r} {
@@ -259,48 +270,43 @@ proc core {names} {
             }
         }
         slots [list $n(ti) $n(tail_i) gnd] [list $n(tail_i) $n(ri)] $tail_emitter
-        row $u_mid $y [with_dummies $tiles] [list $tail_cell [lindex $tail_resistor 1]] tail
+        row $u_mid $y 1 [with_dummies $tiles] [list $tail_cell [lindex $tail_resistor 1]] tail
         lappend tail_rows $y
-        set y [expr {$y + $row_top + $row_gap + $bus_width / 2.0 - $tail_emitter}]
+        set y [expr {$y + $row_top + $row_gap + $half - $tail_emitter}]
     }
 
-    # Input pair in two rows, ABBA over BAAB
-    set y [expr {[lindex $tail_rows end] + $row_top + $row_gap + $bus_width / 2.0 - $pair_emitter}]
-    set pair_rows {}
-    foreach flip {0 1} {
-        set a [list unit $n(ci_p) $n(i_p) $n(ti)]
-        set b [list unit $n(ci_n) $n(i_n) $n(ti)]
-        if {$flip} {
-            slots [list $n(ci_n) $n(ci_p) gnd] [list $n(i_n) $n(i_p)] $pair_emitter
-        } else {
-            slots [list $n(ci_p) $n(ci_n) gnd] [list $n(i_p) $n(i_n)] $pair_emitter
-        }
-        row $u_mid $y [with_dummies [interleaved $a $b $pair_units $flip]] [list $pair_cell [lindex $pair_resistor 1]] pair
-        lappend pair_rows $y
-        set y [expr {$y + $row_top + $row_gap + $bus_width / 2.0 - $pair_emitter}]
-    }
+    # Input pair: ABBA, and BAAB upside down above it, sharing the collector buses
+    set a [list unit $n(ci_p) $n(i_p) $n(ti)]
+    set b [list unit $n(ci_n) $n(i_n) $n(ti)]
+    set y [expr {[lindex $tail_rows end] + $row_top + $row_gap + $half - $pair_emitter}]
+    slots [list $n(ci_p) $n(ci_n) gnd] [list $n(i_p) $n(i_n)] $pair_emitter
+    row $u_mid $y 1 [with_dummies [interleaved $a $b $pair_units 0]] [list $pair_cell [lindex $pair_resistor 1]] pair
+    set pair_rows [list $y]
+    set y [expr {$y + $shared}]
+    slots [list gnd $n(ci_n) $n(ci_p)] [list $n(i_n) $n(i_p)] $pair_emitter
+    row $u_mid $y -1 [with_dummies [interleaved $a $b $pair_units 1]] [list $pair_cell [lindex $pair_resistor 1]] pair
+    lappend pair_rows $y
 
-    # Quad in four rows: Q1 Q2 as ABBA and BAAB on the outer rows, Q3 Q4 on the inner rows
+    # Quad: Q1 Q2 on the outer rows, Q3 Q4 on the inner ones, ABBA and BAAB, so that every
+    # transistor has its centroid in the middle; rows face each other in pairs over the output buses
     set q1 [list unit out_p $n(pd_ip) $n(ci_p)]
     set q2 [list unit out_n $n(pd_in) $n(ci_p)]
     set q3 [list unit out_n $n(pd_ip) $n(ci_n)]
     set q4 [list unit out_p $n(pd_in) $n(ci_n)]
-    set y [expr {[lindex $pair_rows end] + $row_top + $row_gap + $bus_width / 2.0 - $quad_emitter}]
     set quad_rows {}
-    # Swap the bus order on every other row, so that each net sees the same neighbours
-    set order 0
-    foreach {first second flip} [list $q1 $q2 0 $q3 $q4 0 $q3 $q4 1 $q1 $q2 1] {
-        if {$order % 2} {
-            slots [list out_n out_p gnd] [list $n(pd_in) $n(pd_ip)] $quad_emitter
-        } else {
-            slots [list out_p out_n gnd] [list $n(pd_ip) $n(pd_in)] $quad_emitter
-        }
-        incr order
-        row $u_mid $y [with_dummies [interleaved $first $second $quad_units $flip]] [list $quad_cell [lindex $quad_resistor 1]] quad
+    set y [expr {$y + $half - $pair_emitter + $row_gap + $half - $quad_emitter}]
+    foreach {first second flip above below} [list \
+        $q1 $q2 0 {out_p out_n gnd} [list $n(pd_ip) $n(pd_in)] \
+        $q3 $q4 0 {gnd out_n out_p} [list $n(pd_in) $n(pd_ip)] \
+        $q3 $q4 1 {out_n out_p gnd} [list $n(pd_ip) $n(pd_in)] \
+        $q1 $q2 1 {gnd out_p out_n} [list $n(pd_in) $n(pd_ip)]] {
+        set dir [expr {[llength $quad_rows] % 2 ? -1 : 1}]
+        slots $above $below $quad_emitter
+        row $u_mid $y $dir [with_dummies [interleaved $first $second $quad_units $flip]] [list $quad_cell [lindex $quad_resistor 1]] quad
         lappend quad_rows $y
-        set y [expr {$y + $row_top + $row_gap + $bus_width / 2.0 - $quad_emitter}]
+        set y [expr {$dir > 0 ? $y + $shared : $y + 2 * ($half - $quad_emitter) + $row_gap}]
     }
-    set core_top [expr {[lindex $quad_rows end] + $row_top}]
+    set core_top [expr {[lindex $quad_rows end] + $half - $quad_emitter}]
 
     # Outer columns: trunks, the reference resistor, the bypass capacitors and a gnd trunk
     set outer {}
