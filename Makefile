@@ -60,8 +60,10 @@ layout: build/layout/interpolator.gds
 
 build/layout/interpolator.gds: layout/interpolator.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/interpolator.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep "^layout:" build/layout/magic.log
+	@! grep -B2 "^Error" build/layout/magic.log
 	@test -s $@ || { echo "no layout written"; exit 1; }
 
 # Picture of the core for the documentation

@@ -28,14 +28,15 @@ set row_gap 0.5
 set bus_width 0.4
 set bus_pitch 1.5
 set top_slots [list 5.0 [expr {5.0 + $bus_pitch}] [expr {5.0 + 2 * $bus_pitch}]]
-set bottom_slots [list -5.0 [expr {-5.0 - $bus_pitch}]]
+set base_pitch 2.5
+set bottom_slots [list -5.0 [expr {-5.0 - $base_pitch}]]
 set row_top [expr {5.0 + 2 * $bus_pitch + $bus_width / 2.0}]
 set trunk_pitch 2.0
 
 # Trunk columns, from the centre line outward
-set inner_trunks {out_p 4.0 out_n 5.5}
-set tie_u 7.0
-set array_start 8.5
+set inner_trunks {out_p 3.5 out_n 7.5}
+set tie_u 5.5
+set array_start 9.0
 
 proc round5 {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
@@ -120,11 +121,10 @@ proc unit {u0 y0 dir kind collector base emitter resistor group} {
     place $npn_cell [x_of $u0] $y0 [expr {$dir > 0 ? 0 : "v"}]
 
     # Collector to its bus, off centre so that the facing row's straps pass alongside
-    set uc [expr {$u0 - $dir * 0.35}]
+    set uc [expr {$u0 - $dir * 0.7}]
     set collector_y [expr {$y0 + $dir * $slot_top($collector)}]
-    rect metal1 [expr {$uc - 0.3}] [expr {$y0 + $dir * 1.01}] [expr {$uc + 0.3}] [expr {$y0 + $dir * 4.3}]
-    cut via1 $uc [expr {$y0 + $dir * 4.1}]
-    set collector_length [expr {2.9 + [strap $uc [expr {$y0 + $dir * 3.9}] $collector_y]}]
+    rect via1 [expr {$uc - 0.2}] [expr {$y0 + $dir * 1.01}] [expr {$uc + 0.2}] [expr {$y0 + $dir * 1.25}]
+    set collector_length [strap $uc [expr {$y0 + $dir * 1.01}] $collector_y]
     tap_bus $collector $collector_y $uc
     if {$kind eq "dummy"} {
         rect metal1 [expr {$u0 - 0.925}] [expr {$y0 - $dir * 1.26}] [expr {$u0 - 0.625}] [expr {$y0 + $dir * 1.25}]
@@ -137,9 +137,8 @@ proc unit {u0 y0 dir kind collector base emitter resistor group} {
     # Base to its bus, from the left half of the base contact
     set base_y [expr {$y0 - $dir * abs($slot_bottom($base))}]
     set ub [expr {$u0 + $base_x}]
-    rect metal1 [expr {$u0 - 0.975}] [expr {$y0 - $dir * 1.02}] [expr {$u0 - 0.375}] [expr {$y0 - $dir * 4.3}]
-    cut via1 $ub [expr {$y0 - $dir * 4.1}]
-    set base_length [expr {2.9 + [strap $ub [expr {$y0 - $dir * 3.9}] $base_y]}]
+    rect via1 [expr {$ub - 0.2}] [expr {$y0 - $dir * 1.02}] [expr {$ub + 0.2}] [expr {$y0 - $dir * 1.26}]
+    set base_length [strap $ub [expr {$y0 - $dir * 1.02}] $base_y]
     tap_bus $base $base_y $ub
     record "$group base" [list $base $ub $base_y $base_length]
 
@@ -233,20 +232,24 @@ proc core {names} {
     global quad_units pair_units tail_units tile array_start row_gap
     global npn_cell quad_cell pair_cell tail_cell reference_cell capacitor_cell
     global quad_resistor pair_resistor tail_resistor reference_resistor bypass_capacitor
-    global resistor_drop inner_trunks tie_u top_slots row_top bus_width bus_pitch trunk_pitch buses lengths core_top ports
+    global resistor_drop base_pitch inner_trunks tie_u top_slots row_top bus_width bus_pitch trunk_pitch buses lengths core_top ports
     array set n $names
     array unset buses
     array set buses {}
     array unset lengths
     array set lengths {}
 
-    set widest [expr {$pair_units + 2}]
-    set u_mid [expr {$array_start + $widest * $tile / 2.0}]
-    set array_end [expr {$array_start + $widest * $tile}]
+    # Column plan: the input pair in one row, the tail centred below it, the quad at the centre line
+    set pair_tiles [expr {2 * $pair_units + 2}]
+    set quad_tiles [expr {$quad_units + 2}]
+    set pair_mid [expr {$array_start + $pair_tiles * $tile / 2.0}]
+    set pair_right [expr {$array_start + $pair_tiles * $tile}]
+    set quad_mid_u [expr {$array_start + $quad_tiles * $tile / 2.0}]
+    set quad_right [expr {$array_start + $quad_tiles * $tile}]
 
     # Emitter-bus heights below each kind of row, and each row's extent on that side
     set drop [expr {$resistor_drop + 1.4}]
-    set quad_emitter [expr {-max(5.0 + 2 * $bus_pitch, [lindex $quad_resistor 1] + $drop)}]
+    set quad_emitter [expr {-max(5.0 + $base_pitch + $bus_pitch, [lindex $quad_resistor 1] + $drop)}]
     set pair_emitter [expr {-([lindex $pair_resistor 1] + $drop)}]
     set tail_emitter [expr {-([lindex $tail_resistor 1] + $drop)}]
     set half [expr {$bus_width / 2.0}]
@@ -254,6 +257,7 @@ proc core {names} {
 
     # Tail mirror in three rows, the reference unit in the middle of the middle row
     set per_row [expr {int(ceil(($tail_units + 1) / 3.0))}]
+    set tail_right [expr {$pair_mid + ($per_row + 2) * $tile / 2.0}]
     set y [expr {$half - $tail_emitter}]
     set placed 0
     set tail_rows {}
@@ -270,22 +274,19 @@ proc core {names} {
             }
         }
         slots [list $n(ti) $n(tail_i) gnd] [list $n(tail_i) $n(ri)] $tail_emitter
-        row $u_mid $y 1 [with_dummies $tiles] [list $tail_cell [lindex $tail_resistor 1]] tail
+        row $pair_mid $y 1 [with_dummies $tiles] [list $tail_cell [lindex $tail_resistor 1]] tail
         lappend tail_rows $y
         set y [expr {$y + $row_top + $row_gap + $half - $tail_emitter}]
     }
+    set tail_top [expr {[lindex $tail_rows end] + $row_top}]
 
-    # Input pair: ABBA, and BAAB upside down above it, sharing the collector buses
+    # Input pair in one row, ABBA ABBA ..., its resistors down to the tail node just above the tail
     set a [list unit $n(ci_p) $n(i_p) $n(ti)]
     set b [list unit $n(ci_n) $n(i_n) $n(ti)]
     set y [expr {[lindex $tail_rows end] + $row_top + $row_gap + $half - $pair_emitter}]
-    slots [list $n(ci_p) $n(ci_n) gnd] [list $n(i_p) $n(i_n)] $pair_emitter
-    row $u_mid $y 1 [with_dummies [interleaved $a $b $pair_units 0]] [list $pair_cell [lindex $pair_resistor 1]] pair
-    set pair_rows [list $y]
-    set y [expr {$y + $shared}]
-    slots [list gnd $n(ci_n) $n(ci_p)] [list $n(i_n) $n(i_p)] $pair_emitter
-    row $u_mid $y -1 [with_dummies [interleaved $a $b $pair_units 1]] [list $pair_cell [lindex $pair_resistor 1]] pair
-    lappend pair_rows $y
+    slots [list $n(ci_p) gnd $n(ci_n)] [list $n(i_p) $n(i_n)] $pair_emitter
+    row $pair_mid $y 1 [with_dummies [interleaved $a $b [expr {2 * $pair_units}] 0]] [list $pair_cell [lindex $pair_resistor 1]] pair
+    set pair_row $y
 
     # Quad: Q1 Q2 on the outer rows, Q3 Q4 on the inner ones, ABBA and BAAB, so that every
     # transistor has its centroid in the middle; rows face each other in pairs over the output buses
@@ -294,34 +295,42 @@ proc core {names} {
     set q3 [list unit out_n $n(pd_ip) $n(ci_n)]
     set q4 [list unit out_p $n(pd_in) $n(ci_n)]
     set quad_rows {}
-    set y [expr {$y + $half - $pair_emitter + $row_gap + $half - $quad_emitter}]
+    set y [expr {$y + $row_top + $row_gap + $half - $quad_emitter}]
+    set quad_bottom [expr {$y + $quad_emitter - $half}]
     foreach {first second flip above below} [list \
-        $q1 $q2 0 {out_p out_n gnd} [list $n(pd_ip) $n(pd_in)] \
-        $q3 $q4 0 {gnd out_n out_p} [list $n(pd_in) $n(pd_ip)] \
-        $q3 $q4 1 {out_n out_p gnd} [list $n(pd_ip) $n(pd_in)] \
-        $q1 $q2 1 {gnd out_p out_n} [list $n(pd_in) $n(pd_ip)]] {
+        $q1 $q2 0 {out_p gnd out_n} [list $n(pd_ip) $n(pd_in)] \
+        $q3 $q4 0 {out_n gnd out_p} [list $n(pd_in) $n(pd_ip)] \
+        $q3 $q4 1 {out_n gnd out_p} [list $n(pd_ip) $n(pd_in)] \
+        $q1 $q2 1 {out_p gnd out_n} [list $n(pd_in) $n(pd_ip)]] {
         set dir [expr {[llength $quad_rows] % 2 ? -1 : 1}]
         slots $above $below $quad_emitter
-        row $u_mid $y $dir [with_dummies [interleaved $first $second $quad_units $flip]] [list $quad_cell [lindex $quad_resistor 1]] quad
+        row $quad_mid_u $y $dir [with_dummies [interleaved $first $second $quad_units $flip]] [list $quad_cell [lindex $quad_resistor 1]] quad
         lappend quad_rows $y
         set y [expr {$dir > 0 ? $y + $shared : $y + 2 * ($half - $quad_emitter) + $row_gap}]
     }
     set core_top [expr {[lindex $quad_rows end] + $half - $quad_emitter}]
 
-    # Outer columns: trunks, the reference resistor, the bypass capacitors and a gnd trunk
-    set outer {}
-    set u $array_end
-    foreach net [list $n(tail_i) $n(i_n) $n(i_p) $n(pd_in) $n(pd_ip)] {
-        set u [expr {$u + $trunk_pitch}]
-        lappend outer $net $u
-    }
-    set reference_u [expr {$u + 2.5}]
-    set capacitor_u [expr {$reference_u + 12.0}]
-    set gnd_outer [expr {$capacitor_u + [lindex $bypass_capacitor 0] / 2.0 + 4.0}]
+    # Outer columns: base trunks and capacitors beside the quad, the tail trunk beside the tail,
+    # the reference resistor and a gnd trunk beyond the input pair
+    set size [lindex $bypass_capacitor 0]
+    set cap_half [expr {$size / 2.0 + 0.6}]
+    set pd_in_u [expr {$quad_right + $trunk_pitch}]
+    set pd_ip_u [expr {$quad_right + 2 * $trunk_pitch}]
+    set capacitor_u [expr {$pd_ip_u + 3.0 + $cap_half}]
+    set cap_gnd_u [expr {$capacitor_u + $cap_half + 2.0}]
+    set reference_u [expr {$pair_right + 2.5}]
+    set gnd_outer [expr {$reference_u + 3.0}]
+    set trunks [list \
+        out_p [dict get $inner_trunks out_p] $quad_bottom $core_top \
+        out_n [dict get $inner_trunks out_n] $quad_bottom $core_top \
+        $n(pd_in) $pd_in_u $quad_bottom $core_top \
+        $n(pd_ip) $pd_ip_u $quad_bottom $core_top \
+        gnd $cap_gnd_u $quad_bottom $core_top \
+        $n(tail_i) [expr {$tail_right + $trunk_pitch}] 0 $tail_top \
+        gnd $gnd_outer 0 $core_top]
 
-    # Reference resistor upright beside the tail, from the reference bus to the gnd bus above it
-    set ri_y [lindex [array names buses $n(ri),*] 0]
-    set ri_y [lindex [split $ri_y ,] 1]
+    # Reference resistor upright beyond the input pair, from the reference bus to the gnd bus above it
+    set ri_y [lindex [split [lindex [array names buses $n(ri),*] 0] ,] 1]
     set length [lindex $reference_resistor 1]
     place $reference_cell [x_of $reference_u] [expr {$ri_y + $length / 2.0 + 0.2}]
     cut via2 $reference_u $ri_y
@@ -336,17 +345,19 @@ proc core {names} {
     strap $reference_u $top_pad $gnd_y
     tap_bus gnd $gnd_y $reference_u
 
-    # Jumpers inside the array for the tail node and the input-pair collectors
+    # Jumpers from the tail collectors up to the input pair's resistors
     set ti_points {}
-    for {set k -4} {$k <= 4} {incr k} {lappend ti_points [expr {$u_mid + $k * $tile}]}
-    set ci_points(p) [list [expr {$u_mid - 1.5 * $tile}] [expr {$u_mid + 0.5 * $tile}] [expr {$u_mid + 2.5 * $tile}]]
-    set ci_points(n) [list [expr {$u_mid + 1.5 * $tile}] [expr {$u_mid - 0.5 * $tile}] [expr {$u_mid - 2.5 * $tile}]]
+    for {set k -3} {$k <= 3} {incr k 2} {lappend ti_points [expr {$pair_mid + $k * $tile}]}
     set heights {}
     foreach key [array names buses $n(ti),*] {lappend heights [lindex [split $key ,] 1]}
     foreach u $ti_points {
         jumper $u $n(ti) $heights
         foreach y $heights {tap_bus $n(ti) $y $u}
     }
+
+    # Jumpers from the input-pair collectors up to the quad emitters, placed mirror-wise
+    set ci_points(p) [list [expr {$quad_mid_u - 1.5 * $tile}] [expr {$quad_mid_u + 1.5 * $tile}]]
+    set ci_points(n) [list [expr {$quad_mid_u - 0.5 * $tile}] [expr {$quad_mid_u + 0.5 * $tile}]]
     foreach side_name {p n} {
         set net $n(ci_$side_name)
         set heights {}
@@ -357,12 +368,9 @@ proc core {names} {
         }
     }
 
-    # Trunks at both ends of the rows
-    array set trunk_u {}
-    foreach {net u} $inner_trunks {lappend trunk_u($net) $u}
-    foreach {net u} $outer {lappend trunk_u($net) $u}
-    lappend trunk_u(gnd) $gnd_outer
+    # Substrate ties, and each bus to the trunks of its net that reach its height
     array set span {}
+    array set trunk_u {}
     set ties {}
     foreach key [lsort [array names buses]] {
         lassign [split $key ,] net y
@@ -373,50 +381,51 @@ proc core {names} {
             }
             lappend buses($key) 0 $tie_u
         }
-        if {![info exists trunk_u($net)]} continue
-        foreach u $trunk_u($net) {
+        foreach {trunk_net u low high} $trunks {
+            if {$trunk_net ne $net || $y < $low || $y > $high} continue
             lappend buses($key) $u
             cut via3 $u $y
             lappend span($net,$u) $y
+            set trunk_u($net) $u
         }
     }
 
-    # Buses
+    # Buses; the input buses end at the pair's outer end, where their ports are
     foreach key [array names buses] {
         lassign [split $key ,] net y
+        if {$net eq $n(i_p) || $net eq $n(i_n)} {lappend buses($key) $pair_right}
         set low [tcl::mathfunc::min {*}$buses($key)]
         set high [tcl::mathfunc::max {*}$buses($key)]
-        set half [expr {$bus_width / 2.0}]
         rect metal3 [expr {$low - 0.2}] [expr {$y - $half}] [expr {$high + 0.2}] [expr {$y + $half}]
+        if {$net eq $n(i_p) || $net eq $n(i_n)} {
+            tag $net metal3 [x_of $high] $y
+            lappend ports $net
+        }
     }
 
     # Bypass capacitors beside the quad, top plates up to topmetal1 and over to their trunks
     set quad_mid [expr {([lindex $quad_rows 0] + [lindex $quad_rows end]) / 2.0}]
-    set size [lindex $bypass_capacitor 0]
-    set half [expr {$size / 2.0 + 0.6}]
     foreach net [list $n(pd_ip) $n(pd_in)] offset {1 -1} {
-        set yc [expr {$quad_mid + $offset * ($half + 1.0)}]
+        set yc [expr {$quad_mid + $offset * ($cap_half + 1.0)}]
         place $capacitor_cell [x_of $capacitor_u] $yc
-        set u [lindex $trunk_u($net) 0]
-        rect metal6 [expr {$u - 1.0}] [expr {$yc - 1.0}] [expr {$capacitor_u - $half + 2.0}] [expr {$yc + 1.0}]
+        set u $trunk_u($net)
+        rect metal6 [expr {$u - 1.0}] [expr {$yc - 1.0}] [expr {$capacitor_u - $cap_half + 2.0}] [expr {$yc + 1.0}]
         rect metal5 [expr {$u - 0.6}] [expr {$yc - 0.6}] [expr {$u + 0.6}] [expr {$yc + 0.6}]
         cut via5 $u $yc 0.45
         cut via4 $u $yc
         lappend span($net,$u) $yc
-        rect metal5 [expr {$capacitor_u + $half - 0.5}] [expr {$yc - 1.0}] [expr {$gnd_outer + 0.6}] [expr {$yc + 1.0}]
-        cut via4 $gnd_outer $yc
-        lappend span(gnd,$gnd_outer) $yc
-        set cap_y($net) $yc
+        rect metal5 [expr {$capacitor_u + $cap_half - 0.5}] [expr {$yc - 1.0}] [expr {$cap_gnd_u + 0.6}] [expr {$yc + 1.0}]
+        cut via4 $cap_gnd_u $yc
+        lappend span(gnd,$cap_gnd_u) $yc
     }
 
     # Trunk metal, each port labelled at its trunk's lower end
-    set port_nets [list $n(tail_i) $n(i_n) $n(i_p) $n(pd_in) $n(pd_ip) gnd]
+    set port_nets [list $n(tail_i) $n(pd_in) $n(pd_ip) gnd]
     foreach key [array names span] {
         lassign [split $key ,] net u
         set low [tcl::mathfunc::min {*}$span($key)]
         set high [tcl::mathfunc::max {*}$span($key)]
         rect metal4 [expr {$u - 0.3}] [expr {$low - 0.3}] [expr {$u + 0.3}] [expr {$high + 0.3}]
-        set trunk($net,$u) [list $low $high]
         if {$net in $port_nets && ($net ne "gnd" || $u == $gnd_outer)} {
             tag $net metal4 [x_of $u] [expr {$low}]
             lappend ports $net
@@ -424,18 +433,18 @@ proc core {names} {
     }
 
     # Route lengths: emitters through the nearest jumper to the nearest collector of the stage below
-    set tail_top [expr {[lindex $tail_rows end] + [lindex $top_slots 0]}]
+    set tail_bus [expr {[lindex $tail_rows end] + [lindex $top_slots 0]}]
     set route(pair_emitter) {}
     foreach entry $lengths(pair emitter) {
         lassign $entry net u y length
         set tail_collectors {}
         foreach other $lengths(tail collector) {
             lassign $other other_net other_u other_y
-            if {$other_net eq $net && abs($other_y - $tail_top) < 0.01} {lappend tail_collectors $other_u}
+            if {$other_net eq $net && abs($other_y - $tail_bus) < 0.01} {lappend tail_collectors $other_u}
         }
         set best 1e9
         foreach point $ti_points {
-            set best [expr {min($best, abs($u - $point) + abs($y - $tail_top) + [nearest $point $tail_collectors])}]
+            set best [expr {min($best, abs($u - $point) + abs($y - $tail_bus) + [nearest $point $tail_collectors])}]
         }
         lappend route(pair_emitter) [expr {$length + $best}]
     }
@@ -460,13 +469,13 @@ proc core {names} {
         lappend route(quad_emitter) [expr {$length + $best}]
     }
 
-    # Bases to their port trunks, collectors to the output trunks
+    # Bases to their ports, collectors to the output trunks
     foreach {group key} {"quad base" quad_base "pair base" pair_base "quad collector" quad_collector} {
         set route($key) {}
         foreach entry $lengths($group) {
             lassign $entry net u y length
-            set trunk_at [lindex $trunk_u($net) 0]
-            lappend route($key) [list [expr {$length + abs($u - $trunk_at)}] $y $net]
+            set port_u [expr {[info exists trunk_u($net)] ? $trunk_u($net) : $pair_right}]
+            lappend route($key) [list [expr {$length + abs($u - $port_u)}] $y $net]
         }
     }
     set route(quad_mid) $quad_mid
@@ -550,7 +559,7 @@ foreach core {I Q} {
     array set route [array get route_[string tolower $core]]
     summary "$core input-pair emitter to the tail" $route(pair_emitter)
     summary "$core quad emitter to the input pair" $route(quad_emitter)
-    foreach {name key} {"input-pair base to its trunk" pair_base "quad base to its trunk" quad_base} {
+    foreach {name key} {"input-pair base to its port" pair_base "quad base to its trunk" quad_base} {
         set values {}
         foreach entry $route($key) {lappend values [lindex $entry 0]}
         summary "$core $name" $values
