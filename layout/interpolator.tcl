@@ -478,7 +478,7 @@ proc core {names} {
             lappend route($key) [list [expr {$length + abs($u - $port_u)}] $y $net]
         }
     }
-    set route(quad_mid) $quad_mid
+    set route(channels) [list [expr {[lindex $quad_rows 0] + [lindex $top_slots 1]}] [expr {[lindex $quad_rows 2] + [lindex $top_slots 1]}]]
     return [array get route]
 }
 
@@ -521,34 +521,37 @@ puts "layout: drawing the Q core"
 set side 1
 array set route_q [core {i_p q_p i_n q_n pd_ip pd_qp pd_in pd_qn tail_i tail_q ci_p cq_p ci_n cq_n ti tq ri rq}]
 
-# Summing load on the centre line: out_p and out_n bars, the two resistors, and vcc above
+# Summing load on the centre line, between the two output channels of the quads:
+# out_p and out_n bars below the resistors, vcc above them
 puts "layout: drawing the load"
 set side 1
 lassign $load_resistor load_w load_l
-set load_y [expr {$core_top + 3.0}]
+lassign $route_i(channels) lower upper
+set load_y [expr {($lower + $upper) / 2.0 - $load_l / 2.0 - 0.2}]
+set vcc_y [expr {$load_y + $load_l + 0.4}]
 set out_p_u [dict get $inner_trunks out_p]
 set out_n_u [dict get $inner_trunks out_n]
-paint_box metal5 [expr {-$out_p_u - 0.5}] [expr {$load_y - 2.0}] [expr {$out_p_u + 0.5}] [expr {$load_y - 1.0}]
-paint_box metal5 [expr {-$out_n_u - 0.5}] [expr {$load_y + 1.0}] [expr {$out_n_u + 0.5}] [expr {$load_y + 2.0}]
+set bar_y(out_p) [expr {$load_y - 1.0}]
+set bar_y(out_n) [expr {$load_y + 1.0}]
+paint_box metal5 [expr {-$out_p_u - 0.3}] [expr {$bar_y(out_p) - 0.4}] [expr {$out_p_u + 0.3}] [expr {$bar_y(out_p) + 0.4}]
+paint_box metal5 [expr {-$out_n_u - 0.3}] [expr {$bar_y(out_n) - 0.4}] [expr {$out_n_u + 0.3}] [expr {$bar_y(out_n) + 0.4}]
 foreach sign {-1 1} {
     set side $sign
-    rect metal4 [expr {$out_p_u - 0.3}] [lindex $route_i(quad_mid) 0] [expr {$out_p_u + 0.3}] [expr {$load_y - 1.2}]
-    cut via4 $out_p_u [expr {$load_y - 1.5}]
-    rect metal4 [expr {$out_n_u - 0.3}] [lindex $route_i(quad_mid) 0] [expr {$out_n_u + 0.3}] [expr {$load_y + 1.8}]
-    cut via4 $out_n_u [expr {$load_y + 1.5}]
+    cut via4 $out_p_u $bar_y(out_p)
+    cut via4 $out_n_u $bar_y(out_n)
 }
 set side 1
-foreach {u net_y} [list -2.5 [expr {$load_y - 1.5}] 2.5 [expr {$load_y + 1.5}]] {
+foreach {u net} {-2.5 out_p 2.5 out_n} {
     place $load_cell $u [expr {$load_y + $load_l / 2.0 + 0.2}]
-    paint_box metal2 [expr {$u - 0.3}] [expr {min($load_y, $net_y) - 0.2}] [expr {$u + 0.3}] [expr {max($load_y, $net_y) + 0.2}]
-    foreach layer {via2 via3 via4} {cut $layer $u $net_y}
-    set top_pad [expr {$load_y + $load_l + 0.4}]
-    foreach layer {via2 via3 via4} {cut $layer $u $top_pad}
+    paint_box metal2 [expr {$u - 0.3}] [expr {min($load_y, $bar_y($net)) - 0.2}] [expr {$u + 0.3}] [expr {max($load_y, $bar_y($net)) + 0.2}]
+    foreach layer {via2 via3 via4} {
+        cut $layer $u $bar_y($net)
+        cut $layer $u $vcc_y
+    }
 }
-set vcc_y [expr {$load_y + $load_l + 0.4}]
-paint_box metal5 -5.0 [expr {$vcc_y - 0.6}] 5.0 [expr {$vcc_y + 0.6}]
-tag out_p metal5 0 [expr {$load_y - 1.5}]
-tag out_n metal5 0 [expr {$load_y + 1.5}]
+paint_box metal5 -3.3 [expr {$vcc_y - 0.5}] 3.3 [expr {$vcc_y + 0.5}]
+tag out_p metal5 0 $bar_y(out_p)
+tag out_n metal5 0 $bar_y(out_n)
 tag vcc metal5 0 $vcc_y
 
 # Route lengths
@@ -569,7 +572,7 @@ foreach core {I Q} {
         foreach entry $route(quad_collector) {
             lassign $entry length y collector_net
             if {$collector_net ne $net} continue
-            lappend values [expr {$length + ($bar_y($net) - $y) + abs($u - 2.5) + 1.5}]
+            lappend values [expr {$length + abs($bar_y($net) - $y) + abs($u - 2.5) + 1.0}]
         }
         summary "$core quad collector to the $net load" $values
     }
