@@ -71,7 +71,7 @@ proc place {cell x y {orientation 0}} {
     getcell $cell $orientation child 0 0
 }
 
-proc tag {name layer x y} {
+proc port_label {name layer x y} {
     box [round5 [expr {$x - 0.1}]]um [round5 [expr {$y - 0.1}]]um [round5 [expr {$x + 0.1}]]um [round5 [expr {$y + 0.1}]]um
     label $name c $layer
 }
@@ -215,10 +215,9 @@ proc jumper {u net heights} {
     foreach y $heights {
         cut via3 $u $y
     }
-    return [expr {$high - $low}]
 }
 
-# Drawn length from each tap to the nearest connection point of its net
+# Distance from u to the nearest of the points
 proc nearest {u points} {
     set best 1e9
     foreach point $points {
@@ -232,7 +231,7 @@ proc core {names} {
     global quad_units pair_units tail_units tile array_start row_gap
     global npn_cell quad_cell pair_cell tail_cell reference_cell capacitor_cell
     global quad_resistor pair_resistor tail_resistor reference_resistor bypass_capacitor
-    global resistor_drop base_pitch inner_trunks tie_u top_slots row_top bus_width bus_pitch trunk_pitch buses lengths core_top ports
+    global resistor_drop base_pitch inner_trunks tie_u top_slots row_top bus_width bus_pitch trunk_pitch buses lengths core_top
     array set n $names
     array unset buses
     array set buses {}
@@ -286,7 +285,6 @@ proc core {names} {
     set y [expr {[lindex $tail_rows end] + $row_top + $row_gap + $half - $pair_emitter}]
     slots [list $n(ci_p) gnd $n(ci_n)] [list $n(i_p) $n(i_n)] $pair_emitter
     row $pair_mid $y 1 [with_dummies [interleaved $a $b [expr {2 * $pair_units}] 0]] [list $pair_cell [lindex $pair_resistor 1]] pair
-    set pair_row $y
 
     # Quad: Q1 Q2 on the outer rows, Q3 Q4 on the inner ones, ABBA and BAAB, so that every
     # transistor has its centroid in the middle; rows face each other in pairs over the output buses
@@ -398,8 +396,7 @@ proc core {names} {
         set high [tcl::mathfunc::max {*}$buses($key)]
         rect metal3 [expr {$low - 0.2}] [expr {$y - $half}] [expr {$high + 0.2}] [expr {$y + $half}]
         if {$net eq $n(i_p) || $net eq $n(i_n)} {
-            tag $net metal3 [x_of $high] $y
-            lappend ports $net
+            port_label $net metal3 [x_of $high] $y
         }
     }
 
@@ -427,8 +424,7 @@ proc core {names} {
         set high [tcl::mathfunc::max {*}$span($key)]
         rect metal4 [expr {$u - 0.3}] [expr {$low - 0.3}] [expr {$u + 0.3}] [expr {$high + 0.3}]
         if {$net in $port_nets && ($net ne "gnd" || $u == $gnd_outer)} {
-            tag $net metal4 [x_of $u] [expr {$low}]
-            lappend ports $net
+            port_label $net metal4 [x_of $u] $low
         }
     }
 
@@ -511,7 +507,6 @@ lassign $bypass_capacitor cap_w cap_l
 set capacitor_cell [device cap_cmim [list w $cap_w l $cap_l nx 1 ny 1]]
 
 load interpolator -silent
-set ports {}
 
 # Draw the I core left of the centre line and the Q core as its mirror image
 puts "layout: drawing the I core"
@@ -550,14 +545,12 @@ foreach {u net} {-2.5 out_p 2.5 out_n} {
     }
 }
 paint_box metal5 -3.3 [expr {$vcc_y - 0.5}] 3.3 [expr {$vcc_y + 0.5}]
-tag out_p metal5 0 $bar_y(out_p)
-tag out_n metal5 0 $bar_y(out_n)
-tag vcc metal5 0 $vcc_y
+port_label out_p metal5 0 $bar_y(out_p)
+port_label out_n metal5 0 $bar_y(out_n)
+port_label vcc metal5 0 $vcc_y
 
 # Route lengths
 puts "layout: route lengths in um"
-set bar_y(out_p) [expr {$load_y - 1.5}]
-set bar_y(out_n) [expr {$load_y + 1.5}]
 foreach core {I Q} {
     array set route [array get route_[string tolower $core]]
     summary "$core input-pair emitter to the tail" $route(pair_emitter)
