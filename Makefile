@@ -7,10 +7,11 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xs
 CONFIG := signoff/rubiqa.toml
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+PYTHON_EXE ?= $(PYTHON)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup netlists benches sim table test signoff clean
+.PHONY: setup netlists benches sim table test signoff layout layout-png clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -33,7 +34,7 @@ build/benches/codes_pwl.spice: scripts/codes.py scripts/rfmeas.py
 	$(PYTHON) scripts/codes.py --output $@
 
 # Seed Newton at the typical operating point of the current netlists
-build/benches/nodeset.spice: $(NETLISTS) scripts/seed.py spice/rubiqa.spice spice/inductor.spice benches/fixture.spice benches/block.spice
+build/benches/nodeset.spice: $(NETLISTS) scripts/seed.py spice/rubiqa.spice spice/inductor.spice spice/wires_schematic.spice benches/fixture.spice benches/block.spice
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/seed.py --output $@ --block-output build/benches/nodeset_block.spice
 
@@ -48,8 +49,25 @@ table:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists benches
+signoff: netlists benches layout
 	signoff run $(CONFIG)
+
+# Draw the interpolator core in Magic, batch
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/interpolator.gds
+
+build/layout/interpolator.gds: layout/interpolator.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/interpolator.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep "^layout:" build/layout/magic.log
+	@! grep -B2 "^Error" build/layout/magic.log
+	@test -s $@ || { echo "no layout written"; exit 1; }
+
+# Picture of the core for the documentation
+layout-png: build/layout/interpolator.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/interpolator.gds doc/layout.png
 
 clean:
 	rm -rf build

@@ -86,15 +86,28 @@ def node_voltages(operating_point):
     return {name: value for name, value in values.items() if "#" not in name}
 
 
-def nodeset_lines(states):
-    """.nodeset lines for every node, chosen by seed_state where the states differ."""
+def inside_core(name, core):
+    """A node inside the core's devices or on a unit's emitter, which its extracted layout names otherwise."""
+    if not name.startswith(core):
+        return False
+    rest = name[len(core):]
+    return "." in rest or "[" in rest
+
+
+def nodeset_lines(states, core="xdut.xcore."):
+    """.nodeset lines for every node, chosen by seed_state where the states differ.
+
+    Nodes inside the core take the first state's value alone, since ngspice
+    refuses a parameter expression on a node that does not exist, and the
+    extracted core names them otherwise.
+    """
     names = sorted(states[0])
     if any(sorted(state) != names for state in states):
         raise SeedError("the states' operating points hold different nodes")
     lines = []
     for name in names:
         values = [state[name] for state in states]
-        if max(values) - min(values) < 1e-3:
+        if max(values) - min(values) < 1e-3 or inside_core(name, core):
             lines.append(f".nodeset v({name})={values[0]:.6g}")
             continue
         expression = f"{values[-1]:.6g}"
@@ -144,7 +157,7 @@ def main(argv=None):
             print("seed: solving the typical operating point of every I code of the block")
             codes = solve(folder, kit, root, block_deck(root, kit), "block.sp", "block_op", 15)
             lines = nodeset_lines(states)
-            block = nodeset_lines(codes)
+            block = nodeset_lines(codes, core="xcore.")
         except SeedError as error:
             print(f"seed: {error}", file=sys.stderr)
             return 1

@@ -16,3 +16,14 @@ def test_nodeset_lines_choose_by_state_where_states_differ():
     assert lines[1] == ".nodeset v(pd)={seed_state==0 ? 2.4 : (seed_state==1 ? 2.6 : (2.5))}"
     with pytest.raises(seed.SeedError):
         seed.nodeset_lines([{"a": 1.0}, {"b": 1.0}])
+
+
+def test_nodes_inside_the_core_keep_one_value():
+    states = [{"xdut.xcore.ci_p": 1.7, "xdut.xcore.ei1[0]": 1.1, "xdut.xcore.xq1.b": 2.4},
+              {"xdut.xcore.ci_p": 1.8, "xdut.xcore.ei1[0]": 1.2, "xdut.xcore.xq1.b": 2.5}]
+    lines = seed.nodeset_lines(states)
+    assert lines[0] == ".nodeset v(xdut.xcore.ci_p)={seed_state==0 ? 1.7 : (1.8)}"
+    assert lines[1] == ".nodeset v(xdut.xcore.ei1[0])=1.1"
+    assert lines[2] == ".nodeset v(xdut.xcore.xq1.b)=2.4"
+    block = seed.nodeset_lines([{"xcore.ei1[0]": 1.1}, {"xcore.ei1[0]": 1.3}], core="xcore.")
+    assert block == [".nodeset v(xcore.ei1[0])=1.1"]
