@@ -44,7 +44,7 @@ def seed_deck(root, kit):
     lines += [f".lib {models / name} {section}" for name, section in LIBRARIES]
     lines += [".option method=gear reltol=1e-4", ".temp 25", ".param vdd=3.3"]
     lines += [f".include {root / 'build' / 'benches' / 'seed_cells.spice'}"]
-    lines += [f".include {root / 'spice' / 'inductor.spice'}"]
+    lines += [f".include {root / 'spice' / 'inductor.spice'}", f".include {root / 'spice' / 'wires_schematic.spice'}"]
     lines += [f".include {root / 'benches' / 'fixture.spice'}", f".include {root / 'benches' / 'codes_dc.spice'}"]
     lines += ["vsupply vcc 0 dc {vdd}", "iref_bench vcc iref dc 100u", "rsource rf_in 0 50", "rload out_p out_n 100"]
     lines += [".control", "let k = 0", "while k < 16", f".include {root / 'benches' / 'state.ctl'}", "op",
