@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup netlists benches sim table test signoff clean
+.PHONY: setup netlists benches sim table test signoff noise_contrib clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -45,6 +45,14 @@ sim: netlists benches
 
 table:
 	$(PYTHON) scripts/table.py build/signoff/rubiqa.sim.sparam/spec/sparam/typical
+
+# Noise of each device group in state 0 at one corner (make noise_contrib CORNER=slow_hot)
+CORNER ?= typical
+NOISE_CONTRIB := build/signoff/noise_contrib_$(CORNER)
+
+noise_contrib: netlists benches
+	signoff sim $(CONFIG) noise_contrib --corner $(CORNER) -j 1 --out $(NOISE_CONTRIB)
+	$(PYTHON) scripts/noise_contrib.py $(NOISE_CONTRIB)/spec/noise_contrib/$(CORNER)/contributions.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -90,6 +90,14 @@ Set up, then run the tests of the measurement code:
 make setup test
 ```
 
+List the noise of each group of devices in the 0° state at one corner
+(idle quad, active quad, input pairs, loads, passives, bias and DAC), with the
+noise figure that would remain without each group:
+
+```
+make noise_contrib CORNER=slow_hot
+```
+
 `make signoff` runs the whole sign-off (every corner, 20 mismatch samples
 where a row asks for them), as `.ci/run` does. The whole of `.ci/run` took 1817 s (30.3 minutes) on a clean
 clone with 8 cores, a little over the 30-minute aim. The compression sweep and
