@@ -12,7 +12,6 @@ import rfmeas
 GROUPS = [
     ("idle quad", r"xcore\.x[qr]{idle}[1-4]\["),
     ("active quad", r"xcore\.x[qr]{active}[1-4]\["),
-    ("quad bleed", r"xcore\.x[rqm]b[iq][pn]"),
     ("input pairs", r"xcore\.x(q[iq]in|r[iq]deg)"),
     ("loads", r"xcore\.xrl"),
     ("passives", r"x(balun|hybrid)\."),

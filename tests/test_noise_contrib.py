@@ -10,7 +10,7 @@ LISTING = CASES / "noise_contrib_listing.txt"
 
 # Shares written into the known listing, of 1e-18 V^2/Hz in all
 KNOWN = {
-    "idle quad": 0.50, "active quad": 0.20, "quad bleed": 0.0, "input pairs": 0.10, "loads": 0.10,
+    "idle quad": 0.50, "active quad": 0.20, "input pairs": 0.10, "loads": 0.10,
     "passives": 0.05, "bias and DAC": 0.03, "testbench": 0.01, "rest": 0.01,
 }
 
@@ -34,7 +34,6 @@ def test_groups_by_instance_path():
     assert noise_contrib.group_of("n.xdut.xcore.xri4[0].nr1") == "active quad"
     assert noise_contrib.group_of("q.xdut.xcore.xqqin2.qnpn13g2") == "input pairs"
     assert noise_contrib.group_of("q.xdut.xcore.xqqtail[1].qnpn13g2") == "bias and DAC"
-    assert noise_contrib.group_of("n.xdut.xcore.xrbqn.nr1") == "quad bleed"
     assert noise_contrib.group_of("n.xdut.xpd_q.xrlegp[3].nr1") == "bias and DAC"
 
 
