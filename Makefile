@@ -54,6 +54,10 @@ noise_contrib: netlists benches
 	signoff sim $(CONFIG) noise_contrib --corner $(CORNER) -j 1 --out $(NOISE_CONTRIB)
 	$(PYTHON) scripts/noise_contrib.py $(NOISE_CONTRIB)/spec/noise_contrib/$(CORNER)/contributions.txt
 
+# Shortest benches at the crossings of the corners, outside sign-off
+crossings: netlists benches layout
+	signoff sim benches/crossings.toml sparam vga_law function -j $(JOBS) --out build/signoff/crossings
+
 test:
 	$(PYTHON) -m pytest -q tests
 
