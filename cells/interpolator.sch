@@ -58,31 +58,31 @@ C {lab_pin.sym} 920 -260 0 1 {name=l26 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rsil.sym} 920 -170 0 0 {name=RI4[3:0] w=1u l=0.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 920 -200 0 1 {name=l27 sig_type=std_logic lab=ei4[3:0]}
 C {lab_pin.sym} 920 -140 0 1 {name=l28 sig_type=std_logic lab=ci_n}
-T {I input pair, 20 ohm degeneration, noise against gain} 0 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 20 0 0 {name=QIIN1 model=npn13G2 spiceprefix=X Nx=8}
+T {I input pair, 20 ohm degeneration a side, noise against gain. Eight Nx = 1 units a side at 375 uA, each with its own 160 ohm emitter resistor, because the kit draws every instance's area with its own 10 % spread} 0 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 20 0 0 {name=QIIN1[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -10 0 1 {name=l29 sig_type=std_logic lab=ci_p}
 C {lab_pin.sym} -20 20 0 0 {name=l30 sig_type=std_logic lab=i_p}
-C {lab_pin.sym} 20 50 0 1 {name=l31 sig_type=std_logic lab=ei_p}
+C {lab_pin.sym} 20 50 0 1 {name=l31 sig_type=std_logic lab=ei_p[7:0]}
 C {lab_pin.sym} 20 20 0 1 {name=l32 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 20 110 0 0 {name=RIDEG1 w=2u l=4.45u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 20 80 0 1 {name=l33 sig_type=std_logic lab=ei_p}
+C {sg13g2_pr/rsil.sym} 20 110 0 0 {name=RIDEG1[7:0] w=0.5u l=10.35u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 80 0 1 {name=l33 sig_type=std_logic lab=ei_p[7:0]}
 C {lab_pin.sym} 20 140 0 1 {name=l34 sig_type=std_logic lab=ti}
-C {sg13g2_pr/npn13G2.sym} 300 20 0 0 {name=QIIN2 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 300 20 0 0 {name=QIIN2[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 320 -10 0 1 {name=l35 sig_type=std_logic lab=ci_n}
 C {lab_pin.sym} 280 20 0 0 {name=l36 sig_type=std_logic lab=i_n}
-C {lab_pin.sym} 320 50 0 1 {name=l37 sig_type=std_logic lab=ei_n}
+C {lab_pin.sym} 320 50 0 1 {name=l37 sig_type=std_logic lab=ei_n[7:0]}
 C {lab_pin.sym} 320 20 0 1 {name=l38 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 320 110 0 0 {name=RIDEG2 w=2u l=4.45u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 80 0 1 {name=l39 sig_type=std_logic lab=ei_n}
+C {sg13g2_pr/rsil.sym} 320 110 0 0 {name=RIDEG2[7:0] w=0.5u l=10.35u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 80 0 1 {name=l39 sig_type=std_logic lab=ei_n[7:0]}
 C {lab_pin.sym} 320 140 0 1 {name=l40 sig_type=std_logic lab=ti}
-T {I tail, mirror from tail_i by emitter resistor ratio} 0 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QITAIL[1:0] model=npn13G2 spiceprefix=X Nx=10}
+T {I tail, 20 Nx = 1 units at 300 uA, each with its own emitter resistor, mirrored from tail_i} 0 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QITAIL[19:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 270 0 1 {name=l41 sig_type=std_logic lab=ti}
 C {lab_pin.sym} -20 300 0 0 {name=l42 sig_type=std_logic lab=tail_i}
-C {lab_pin.sym} 20 330 0 1 {name=l43 sig_type=std_logic lab=si[1:0]}
+C {lab_pin.sym} 20 330 0 1 {name=l43 sig_type=std_logic lab=si[19:0]}
 C {lab_pin.sym} 20 300 0 1 {name=l44 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 20 390 0 0 {name=RITAIL[1:0] w=4u l=16u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 20 360 0 1 {name=l45 sig_type=std_logic lab=si[1:0]}
+C {sg13g2_pr/rsil.sym} 20 390 0 0 {name=RITAIL[19:0] w=1u l=42.3u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 360 0 1 {name=l45 sig_type=std_logic lab=si[19:0]}
 C {lab_pin.sym} 20 420 0 1 {name=l46 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 300 300 0 0 {name=QIREF model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 320 270 0 1 {name=l47 sig_type=std_logic lab=tail_i}
@@ -132,31 +132,31 @@ C {lab_pin.sym} 2320 -260 0 1 {name=l78 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rsil.sym} 2320 -170 0 0 {name=RQ4[3:0] w=1u l=0.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2320 -200 0 1 {name=l79 sig_type=std_logic lab=eq4[3:0]}
 C {lab_pin.sym} 2320 -140 0 1 {name=l80 sig_type=std_logic lab=cq_n}
-T {Q input pair, 20 ohm degeneration, noise against gain} 1400 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1400 20 0 0 {name=QQIN1 model=npn13G2 spiceprefix=X Nx=8}
+T {Q input pair, 20 ohm degeneration a side, noise against gain. Eight Nx = 1 units a side at 375 uA, each with its own 160 ohm emitter resistor, because the kit draws every instance's area with its own 10 % spread} 1400 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 20 0 0 {name=QQIN1[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1420 -10 0 1 {name=l81 sig_type=std_logic lab=cq_p}
 C {lab_pin.sym} 1380 20 0 0 {name=l82 sig_type=std_logic lab=q_p}
-C {lab_pin.sym} 1420 50 0 1 {name=l83 sig_type=std_logic lab=eq_p}
+C {lab_pin.sym} 1420 50 0 1 {name=l83 sig_type=std_logic lab=eq_p[7:0]}
 C {lab_pin.sym} 1420 20 0 1 {name=l84 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1420 110 0 0 {name=RQDEG1 w=2u l=4.45u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1420 80 0 1 {name=l85 sig_type=std_logic lab=eq_p}
+C {sg13g2_pr/rsil.sym} 1420 110 0 0 {name=RQDEG1[7:0] w=0.5u l=10.35u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1420 80 0 1 {name=l85 sig_type=std_logic lab=eq_p[7:0]}
 C {lab_pin.sym} 1420 140 0 1 {name=l86 sig_type=std_logic lab=tq}
-C {sg13g2_pr/npn13G2.sym} 1700 20 0 0 {name=QQIN2 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 1700 20 0 0 {name=QQIN2[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1720 -10 0 1 {name=l87 sig_type=std_logic lab=cq_n}
 C {lab_pin.sym} 1680 20 0 0 {name=l88 sig_type=std_logic lab=q_n}
-C {lab_pin.sym} 1720 50 0 1 {name=l89 sig_type=std_logic lab=eq_n}
+C {lab_pin.sym} 1720 50 0 1 {name=l89 sig_type=std_logic lab=eq_n[7:0]}
 C {lab_pin.sym} 1720 20 0 1 {name=l90 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1720 110 0 0 {name=RQDEG2 w=2u l=4.45u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1720 80 0 1 {name=l91 sig_type=std_logic lab=eq_n}
+C {sg13g2_pr/rsil.sym} 1720 110 0 0 {name=RQDEG2[7:0] w=0.5u l=10.35u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1720 80 0 1 {name=l91 sig_type=std_logic lab=eq_n[7:0]}
 C {lab_pin.sym} 1720 140 0 1 {name=l92 sig_type=std_logic lab=tq}
-T {Q tail, mirror from tail_q by emitter resistor ratio} 1400 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1400 300 0 0 {name=QQTAIL[1:0] model=npn13G2 spiceprefix=X Nx=10}
+T {Q tail, 20 Nx = 1 units at 300 uA, each with its own emitter resistor, mirrored from tail_q} 1400 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 300 0 0 {name=QQTAIL[19:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1420 270 0 1 {name=l93 sig_type=std_logic lab=tq}
 C {lab_pin.sym} 1380 300 0 0 {name=l94 sig_type=std_logic lab=tail_q}
-C {lab_pin.sym} 1420 330 0 1 {name=l95 sig_type=std_logic lab=sq[1:0]}
+C {lab_pin.sym} 1420 330 0 1 {name=l95 sig_type=std_logic lab=sq[19:0]}
 C {lab_pin.sym} 1420 300 0 1 {name=l96 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1420 390 0 0 {name=RQTAIL[1:0] w=4u l=16u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1420 360 0 1 {name=l97 sig_type=std_logic lab=sq[1:0]}
+C {sg13g2_pr/rsil.sym} 1420 390 0 0 {name=RQTAIL[19:0] w=1u l=42.3u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1420 360 0 1 {name=l97 sig_type=std_logic lab=sq[19:0]}
 C {lab_pin.sym} 1420 420 0 1 {name=l98 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1700 300 0 0 {name=QQREF model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1720 270 0 1 {name=l99 sig_type=std_logic lab=tail_q}
