@@ -99,6 +99,23 @@ def hybrid(folder):
     }
 
 
+def quadrature(folder):
+    """Q path against the I path at the output: state 4 over state 0, less 90 degrees, worst over the band."""
+    frequency, data = _sweeps(folder, "quadrature_{k}.txt", 2, ("s_2_1",))
+    in_phase, quadrature = data["s_2_1"]
+    if np.any(np.abs(in_phase) == 0):
+        raise DataError("state 0 has no output")
+    ratio = quadrature / in_phase
+    error = rfmeas.wrap_deg(np.degrees(np.angle(ratio)) - 90.0)
+    amplitude = 20.0 * np.log10(np.abs(ratio))
+    return {
+        "quadrature_error_deg": float(np.abs(error).max()),
+        "amplitude_error_db": float(np.abs(amplitude).max()),
+        "quadrature_60ghz_deg": float(_at(frequency, error[None, :], CENTRE_HZ)[0]),
+        "amplitude_60ghz_db": float(_at(frequency, amplitude[None, :], CENTRE_HZ)[0]),
+    }
+
+
 def stability(folder):
     _, data = _sweeps(folder, "stability_{k}.txt", STATES, ("s_1_1", "s_1_2", "s_2_1", "s_2_2"))
     mu = rfmeas.mu_factor(data["s_1_1"], data["s_1_2"], data["s_2_1"], data["s_2_2"])
@@ -215,7 +232,7 @@ def power(folder, window=1e-9):
 
 
 BENCHES = {
-    "sparam": sparam, "hybrid": hybrid, "stability": stability, "drift": drift, "noise": noise,
+    "sparam": sparam, "hybrid": hybrid, "quadrature": quadrature, "stability": stability, "drift": drift, "noise": noise,
     "noise_known": noise_known, "vga_law": vga_law, "function": function, "p1db": p1db, "power": power,
 }
 

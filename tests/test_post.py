@@ -80,6 +80,52 @@ def test_hybrid_quadrature_and_amplitude(tmp_path):
     assert post.hybrid(tmp_path)["hybrid_quad_err_deg"] > 170
 
 
+def quadrature_states(folder, error_deg, gain_ratio):
+    in_phase = np.full(3, 0.5 + 0j)
+    quadrature = 0.5 * np.asarray(gain_ratio) * np.exp(1j * np.radians(90.0 + np.asarray(error_deg)))
+    write_states(folder, "quadrature_{k}.txt", [in_phase, quadrature])
+
+
+def test_quadrature_error_and_amplitude_at_the_output(tmp_path):
+    quadrature_states(tmp_path, [-2.0, 1.5, 4.0], [1.0, 1.2, 0.9])
+    figures = post.quadrature(tmp_path)
+    assert figures["quadrature_error_deg"] == pytest.approx(4.0)
+    assert figures["amplitude_error_db"] == pytest.approx(20 * np.log10(1.2))
+    assert figures["quadrature_60ghz_deg"] == pytest.approx(1.5)
+    assert figures["amplitude_60ghz_db"] == pytest.approx(20 * np.log10(1.2))
+
+
+def test_quadrature_picks_the_worst_in_either_order(tmp_path):
+    quadrature_states(tmp_path, [-5.0, 1.0, 3.0], [0.5, 1.0, 1.1])
+    first = post.quadrature(tmp_path)
+    quadrature_states(tmp_path, [3.0, 1.0, -5.0], [1.1, 1.0, 0.5])
+    last = post.quadrature(tmp_path)
+    for figures in (first, last):
+        assert figures["quadrature_error_deg"] == pytest.approx(5.0)
+        assert figures["amplitude_error_db"] == pytest.approx(-20 * np.log10(0.5))
+
+
+def test_quadrature_catches_swapped_paths(tmp_path):
+    quadrature_states(tmp_path, [0.0, 0.0, 0.0], [1.0, 1.0, 1.0])
+    (tmp_path / "quadrature_0.txt").rename(tmp_path / "swap.txt")
+    (tmp_path / "quadrature_1.txt").rename(tmp_path / "quadrature_0.txt")
+    (tmp_path / "swap.txt").rename(tmp_path / "quadrature_1.txt")
+    figures = post.quadrature(tmp_path)
+    assert figures["quadrature_error_deg"] == pytest.approx(180.0)
+    assert abs(figures["quadrature_60ghz_deg"]) == pytest.approx(180.0)
+
+
+def test_quadrature_fails_on_a_missing_or_garbled_state(tmp_path):
+    quadrature_states(tmp_path, [0.0, 0.0, 0.0], [1.0, 1.0, 1.0])
+    (tmp_path / "quadrature_1.txt").write_text("frequency S_2_1 S_2_1\n6e10 0.5 nan?\n")
+    with pytest.raises(post.DataError):
+        post.quadrature(tmp_path)
+    (tmp_path / "quadrature_1.txt").unlink()
+    with pytest.raises(post.DataError):
+        post.quadrature(tmp_path)
+    assert post.main(["quadrature", "--folder", str(tmp_path)]) == 1
+
+
 def test_noise_known_answer_reads_its_loss_and_catches_a_factor_of_two(tmp_path):
     loss = (np.sqrt(2) + 1) ** 2
     # output per volt of EMF of the matched pad, and the input noise of a pad at 290 K
