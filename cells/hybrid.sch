@@ -20,16 +20,16 @@ C {lab_pin.sym} 0 -270 0 0 {name=p10 sig_type=std_logic lab=through_p}
 C {ind_q13.sym} 120 -300 0 0 {name=L2 l=39.0p spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=p11 sig_type=std_logic lab=isolated_p}
 C {lab_pin.sym} 120 -270 0 0 {name=p12 sig_type=std_logic lab=coupled_p}
-C {ind_q13.sym} 240 -300 0 0 {name=L3 l=58.5p spiceprefix=X}
+C {ind_q13.sym} 240 -300 0 0 {name=L3 l=56.5p spiceprefix=X}
 C {lab_pin.sym} 240 -330 0 0 {name=p13 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 240 -270 0 0 {name=p14 sig_type=std_logic lab=isolated_p}
-C {ind_q13.sym} 360 -300 0 0 {name=L4 l=58.5p spiceprefix=X}
+C {ind_q13.sym} 360 -300 0 0 {name=L4 l=56.5p spiceprefix=X}
 C {lab_pin.sym} 360 -330 0 0 {name=p15 sig_type=std_logic lab=through_p}
 C {lab_pin.sym} 360 -270 0 0 {name=p16 sig_type=std_logic lab=coupled_p}
-C {sg13g2_pr/cap_cmim.sym} 480 -300 0 0 {name=C1 model=cap_cmim w=14.0e-6 l=14.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 -300 0 0 {name=C1 model=cap_cmim w=13.9e-6 l=13.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -330 0 0 {name=p17 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 480 -270 0 0 {name=p18 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C2 model=cap_cmim w=14.0e-6 l=14.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C2 model=cap_cmim w=14.25e-6 l=14.25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=p19 sig_type=std_logic lab=isolated_p}
 C {lab_pin.sym} 600 -270 0 0 {name=p20 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 720 -300 0 0 {name=C3 model=cap_cmim w=14.55e-6 l=14.55e-6 m=1 spiceprefix=X}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 720 -270 0 0 {name=p22 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 840 -300 0 0 {name=C4 model=cap_cmim w=14.55e-6 l=14.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 -330 0 0 {name=p23 sig_type=std_logic lab=coupled_p}
 C {lab_pin.sym} 840 -270 0 0 {name=p24 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 960 -300 0 0 {name=R1 w=2e-6 l=4.36e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 -300 0 0 {name=R1 w=20e-6 l=1.231e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -330 0 0 {name=p25 sig_type=std_logic lab=isolated_p}
 C {lab_pin.sym} 960 -270 0 0 {name=p26 sig_type=std_logic lab=gnd}
 C {ind_q13.sym} 0 -100 0 0 {name=L5 l=39.0p spiceprefix=X}
@@ -47,16 +47,16 @@ C {lab_pin.sym} 0 -70 0 0 {name=p28 sig_type=std_logic lab=through_n}
 C {ind_q13.sym} 120 -100 0 0 {name=L6 l=39.0p spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 0 {name=p29 sig_type=std_logic lab=isolated_n}
 C {lab_pin.sym} 120 -70 0 0 {name=p30 sig_type=std_logic lab=coupled_n}
-C {ind_q13.sym} 240 -100 0 0 {name=L7 l=58.5p spiceprefix=X}
+C {ind_q13.sym} 240 -100 0 0 {name=L7 l=56.5p spiceprefix=X}
 C {lab_pin.sym} 240 -130 0 0 {name=p31 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 240 -70 0 0 {name=p32 sig_type=std_logic lab=isolated_n}
-C {ind_q13.sym} 360 -100 0 0 {name=L8 l=58.5p spiceprefix=X}
+C {ind_q13.sym} 360 -100 0 0 {name=L8 l=56.5p spiceprefix=X}
 C {lab_pin.sym} 360 -130 0 0 {name=p33 sig_type=std_logic lab=through_n}
 C {lab_pin.sym} 360 -70 0 0 {name=p34 sig_type=std_logic lab=coupled_n}
-C {sg13g2_pr/cap_cmim.sym} 480 -100 0 0 {name=C5 model=cap_cmim w=14.0e-6 l=14.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 -100 0 0 {name=C5 model=cap_cmim w=13.9e-6 l=13.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -130 0 0 {name=p35 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 480 -70 0 0 {name=p36 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=C6 model=cap_cmim w=14.0e-6 l=14.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=C6 model=cap_cmim w=14.25e-6 l=14.25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -130 0 0 {name=p37 sig_type=std_logic lab=isolated_n}
 C {lab_pin.sym} 600 -70 0 0 {name=p38 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 720 -100 0 0 {name=C7 model=cap_cmim w=14.55e-6 l=14.55e-6 m=1 spiceprefix=X}
@@ -65,20 +65,20 @@ C {lab_pin.sym} 720 -70 0 0 {name=p40 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 840 -100 0 0 {name=C8 model=cap_cmim w=14.55e-6 l=14.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 -130 0 0 {name=p41 sig_type=std_logic lab=coupled_n}
 C {lab_pin.sym} 840 -70 0 0 {name=p42 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 960 -100 0 0 {name=R2 w=2e-6 l=4.36e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 -100 0 0 {name=R2 w=20e-6 l=1.231e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -130 0 0 {name=p43 sig_type=std_logic lab=isolated_n}
 C {lab_pin.sym} 960 -70 0 0 {name=p44 sig_type=std_logic lab=gnd}
-T {node shunts, output ones carry 24 fF of the match} 440 -420 0 0 0.2 0.2 {}
-T {isolated-port loads, 19.5 ohm} 920 -420 0 0 0.2 0.2 {}
+T {node shunts, output ones carry 24 fF of the match. Input, isolated and shunt-arm values are set for the least quadrature error over the five corners} 440 -420 0 0 0.2 0.2 {}
+T {isolated-port loads, 19.5 ohm in rppd. The quadrature follows this load at about 1 deg an ohm, and rsil would move it by -26 % at fast_cold and +35 % at slow_hot} 920 -420 0 0 0.2 0.2 {}
 T {AC coupling, 1 pF} -40 20 0 0 0.2 0.2 {}
-T {series match, 249 pH resonates the 12 - j90 ohm VGA input} -40 180 0 0 0.2 0.2 {}
+T {series match, about 250 pH into the VGA input (13 - j58 ohm a side at 60 GHz with its wire, typical). The Q match is 15 pH shorter than the I match, which centres the quadrature over the corners} -40 180 0 0 0.2 0.2 {}
 T {base bias feed, 5 kohm} 480 20 0 0 0.2 0.2 {}
 T {Fed ahead of the match inductor, where the port is near 20 ohm, so the} 480 40 0 0 0.2 0.2 {}
 T {feed resistors take under 0.1 dB of the signal.} 480 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 120 0 0 {name=C9 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 90 0 0 {name=p45 sig_type=std_logic lab=through_p}
 C {lab_pin.sym} 0 150 0 0 {name=p46 sig_type=std_logic lab=feed_q_p}
-C {ind_q13.sym} 0 280 0 0 {name=L9 l=249p spiceprefix=X}
+C {ind_q13.sym} 0 280 0 0 {name=L9 l=239p spiceprefix=X}
 C {lab_pin.sym} 0 250 0 0 {name=p47 sig_type=std_logic lab=feed_q_p}
 C {lab_pin.sym} 0 310 0 0 {name=p48 sig_type=std_logic lab=q_p}
 C {sg13g2_pr/rppd.sym} 480 120 0 0 {name=R3 w=0.5e-6 l=9.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 480 150 0 0 {name=p50 sig_type=std_logic lab=vbias}
 C {sg13g2_pr/cap_cmim.sym} 120 120 0 0 {name=C10 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 120 90 0 0 {name=p51 sig_type=std_logic lab=coupled_p}
 C {lab_pin.sym} 120 150 0 0 {name=p52 sig_type=std_logic lab=feed_i_p}
-C {ind_q13.sym} 120 280 0 0 {name=L10 l=249p spiceprefix=X}
+C {ind_q13.sym} 120 280 0 0 {name=L10 l=254p spiceprefix=X}
 C {lab_pin.sym} 120 250 0 0 {name=p53 sig_type=std_logic lab=feed_i_p}
 C {lab_pin.sym} 120 310 0 0 {name=p54 sig_type=std_logic lab=i_p}
 C {sg13g2_pr/rppd.sym} 600 120 0 0 {name=R4 w=0.5e-6 l=9.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 600 150 0 0 {name=p56 sig_type=std_logic lab=vbias}
 C {sg13g2_pr/cap_cmim.sym} 240 120 0 0 {name=C11 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 240 90 0 0 {name=p57 sig_type=std_logic lab=through_n}
 C {lab_pin.sym} 240 150 0 0 {name=p58 sig_type=std_logic lab=feed_q_n}
-C {ind_q13.sym} 240 280 0 0 {name=L11 l=249p spiceprefix=X}
+C {ind_q13.sym} 240 280 0 0 {name=L11 l=239p spiceprefix=X}
 C {lab_pin.sym} 240 250 0 0 {name=p59 sig_type=std_logic lab=feed_q_n}
 C {lab_pin.sym} 240 310 0 0 {name=p60 sig_type=std_logic lab=q_n}
 C {sg13g2_pr/rppd.sym} 720 120 0 0 {name=R5 w=0.5e-6 l=9.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 720 150 0 0 {name=p62 sig_type=std_logic lab=vbias}
 C {sg13g2_pr/cap_cmim.sym} 360 120 0 0 {name=C12 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 90 0 0 {name=p63 sig_type=std_logic lab=coupled_n}
 C {lab_pin.sym} 360 150 0 0 {name=p64 sig_type=std_logic lab=feed_i_n}
-C {ind_q13.sym} 360 280 0 0 {name=L12 l=249p spiceprefix=X}
+C {ind_q13.sym} 360 280 0 0 {name=L12 l=254p spiceprefix=X}
 C {lab_pin.sym} 360 250 0 0 {name=p65 sig_type=std_logic lab=feed_i_n}
 C {lab_pin.sym} 360 310 0 0 {name=p66 sig_type=std_logic lab=i_n}
 C {sg13g2_pr/rppd.sym} 840 120 0 0 {name=R6 w=0.5e-6 l=9.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}

@@ -64,7 +64,7 @@ C {lab_pin.sym} 20 -10 0 1 {name=l29 sig_type=std_logic lab=ci_p}
 C {lab_pin.sym} -20 20 0 0 {name=l30 sig_type=std_logic lab=i_p}
 C {lab_pin.sym} 20 50 0 1 {name=l31 sig_type=std_logic lab=ei_p[7:0]}
 C {lab_pin.sym} 20 20 0 1 {name=l32 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 20 110 0 0 {name=RIDEG1[7:0] w=0.5u l=10.35u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 20 110 0 0 {name=RIDEG1[7:0] w=0.5u l=10.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 80 0 1 {name=l33 sig_type=std_logic lab=ei_p[7:0]}
 C {lab_pin.sym} 20 140 0 1 {name=l34 sig_type=std_logic lab=ti}
 C {sg13g2_pr/npn13G2.sym} 300 20 0 0 {name=QIIN2[7:0] model=npn13G2 spiceprefix=X Nx=1}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 320 -10 0 1 {name=l35 sig_type=std_logic lab=ci_n}
 C {lab_pin.sym} 280 20 0 0 {name=l36 sig_type=std_logic lab=i_n}
 C {lab_pin.sym} 320 50 0 1 {name=l37 sig_type=std_logic lab=ei_n[7:0]}
 C {lab_pin.sym} 320 20 0 1 {name=l38 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 320 110 0 0 {name=RIDEG2[7:0] w=0.5u l=10.35u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 320 110 0 0 {name=RIDEG2[7:0] w=0.5u l=10.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 80 0 1 {name=l39 sig_type=std_logic lab=ei_n[7:0]}
 C {lab_pin.sym} 320 140 0 1 {name=l40 sig_type=std_logic lab=ti}
 T {I tail, 20 Nx = 1 units at 300 uA, each with its own emitter resistor, mirrored from tail_i} 0 220 0 0 0.2 0.2 {}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 1420 -10 0 1 {name=l81 sig_type=std_logic lab=cq_p}
 C {lab_pin.sym} 1380 20 0 0 {name=l82 sig_type=std_logic lab=q_p}
 C {lab_pin.sym} 1420 50 0 1 {name=l83 sig_type=std_logic lab=eq_p[7:0]}
 C {lab_pin.sym} 1420 20 0 1 {name=l84 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1420 110 0 0 {name=RQDEG1[7:0] w=0.5u l=10.35u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1420 110 0 0 {name=RQDEG1[7:0] w=0.5u l=10.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 80 0 1 {name=l85 sig_type=std_logic lab=eq_p[7:0]}
 C {lab_pin.sym} 1420 140 0 1 {name=l86 sig_type=std_logic lab=tq}
 C {sg13g2_pr/npn13G2.sym} 1700 20 0 0 {name=QQIN2[7:0] model=npn13G2 spiceprefix=X Nx=1}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 1720 -10 0 1 {name=l87 sig_type=std_logic lab=cq_n}
 C {lab_pin.sym} 1680 20 0 0 {name=l88 sig_type=std_logic lab=q_n}
 C {lab_pin.sym} 1720 50 0 1 {name=l89 sig_type=std_logic lab=eq_n[7:0]}
 C {lab_pin.sym} 1720 20 0 1 {name=l90 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1720 110 0 0 {name=RQDEG2[7:0] w=0.5u l=10.35u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1720 110 0 0 {name=RQDEG2[7:0] w=0.5u l=10.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 80 0 1 {name=l91 sig_type=std_logic lab=eq_n[7:0]}
 C {lab_pin.sym} 1720 140 0 1 {name=l92 sig_type=std_logic lab=tq}
 T {Q tail, 20 Nx = 1 units at 300 uA, each with its own emitter resistor, mirrored from tail_q} 1400 220 0 0 0.2 0.2 {}
