@@ -76,6 +76,7 @@ C {sg13g2_pr/rsil.sym} 320 110 0 0 {name=RIDEG2[7:0] w=0.5u l=10.5u model=rsil b
 C {lab_pin.sym} 320 80 0 1 {name=l39 sig_type=std_logic lab=ei_n[7:0]}
 C {lab_pin.sym} 320 140 0 1 {name=l40 sig_type=std_logic lab=ti}
 T {I tail, 20 Nx = 1 units at 300 uA, each with its own emitter resistor, mirrored from tail_i} 0 220 0 0 0.2 0.2 {}
+T {At slow_cold the tail VCE is 0.36 V with 0.52 V forward on the base-collector junction. Its current there is 0.9 % below its value at 0.86 V, with the same output conductance down to 0.2 V} 0 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QITAIL[19:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 270 0 1 {name=l41 sig_type=std_logic lab=ti}
 C {lab_pin.sym} -20 300 0 0 {name=l42 sig_type=std_logic lab=tail_i}

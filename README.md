@@ -29,13 +29,13 @@ the worst corner is the worst of the five corners of the specification.
 
 | Figure | Limit | Typical | Worst corner | Testbench |
 |---|---|---|---|---|
-| RMS phase error, 57 to 64 GHz | at most 7° | 2.78° | 5.37° (fast_cold) | `sparam` |
-| RMS phase error, worst of 20 mismatch samples | at most 7° | 6.23° | 9.88° (fast_cold), open | `sparam` |
-| RMS gain error at 60 GHz | at most 1.0 dB | 0.30 dB | 0.66 dB (fast_cold) | `sparam` |
-| Mean gain at 60 GHz | at least −10 dB | −5.11 dB | −8.71 dB (slow_hot) | `sparam` |
-| S11, 57 to 64 GHz | at most −9 dB | −20.1 dB | −14.9 dB (fast_cold) | `sparam` |
-| Noise figure at 60 GHz, worst state | at most 16 dB | 15.72 dB | 19.10 dB (slow_hot), open | `noise` |
-| Noise figure, stretch | at most 13 dB | 15.72 dB | (typical only) | `noise` |
+| RMS phase error, 57 to 64 GHz | at most 7° | 2.91° | 4.07° (slow_hot) | `sparam` |
+| RMS phase error, worst of 20 mismatch samples | at most 7° | 4.67° | 5.14° (fast_cold), open until slow_cold, slow_hot and fast_hot are rerun | `sparam` |
+| RMS gain error at 60 GHz | at most 1.0 dB | 0.35 dB | 0.43 dB (slow_hot) | `sparam` |
+| Mean gain at 60 GHz | at least −10 dB | −5.13 dB | −8.71 dB (slow_hot) | `sparam` |
+| S11, 57 to 64 GHz | at most −9 dB | −18.4 dB | −13.3 dB (fast_cold) | `sparam` |
+| Noise figure at 60 GHz, worst state | at most 16 dB | 15.77 dB | 18.83 dB (slow_hot), open | `noise` |
+| Noise figure, stretch | at most 13 dB | 15.77 dB | (typical only) | `noise` |
 | Input P1dB, 0° state | at least −15 dBm | above −5 dBm (no compression up to −5 dBm) | (typical only) | `p1db` |
 | Supply power | at most 55 mW | 53.3 mW | (typical only) | `power` |
 | Highest HBT VCE | at most 1.5 V | 1.03 V | 1.23 V (fast_cold) | `function` |
@@ -43,7 +43,9 @@ the worst corner is the worst of the five corners of the specification.
 | Phase drift, 25 to 85 °C (stretch) | at most 7° | 2.55° | (typical only) | `drift` |
 | Stability factor µ, 1 to 150 GHz | at least 1 | 1.18 | 1.17 (slow_hot) | `stability` |
 | Gain law error of one VGA | at most 0.25 LSB | 0.17 LSB | 0.46 LSB (slow_cold), open | `vga_law` |
-| Quadrature error into the VGA inputs | at most 3° | 3.4° | 14.4° (fast_cold), open | `hybrid` |
+| Quadrature error at the output | at most 3° | 1.73° | 6.19° (fast_cold), open | `quadrature`, `hybrid` |
+| I/Q amplitude error at the output | at most 0.5 dB | 0.56 dB, open | 0.87 dB (slow_cold), open | `quadrature`, `hybrid` |
+| Quadrature error, worst of 20 mismatch samples | at most 9° | 6.95° | (typical only) | `quadrature` |
 
 The model, the layout, the code table and the planted faults are not built yet.
 Every open item, with its figure and reason, is in `signoff/pending`.
@@ -53,22 +55,22 @@ The 16 nominal states at 60 GHz, schematic, typical (`make table` after
 
 | State | Phase (deg) | Code I | Code Q | Gain (dB) | Phase error (deg) |
 |---:|---:|---:|---:|---:|---:|
-| 0 | 0.0 | 7 | 0 | -5.37 | +0.32 |
-| 1 | 22.5 | 6 | 3 | -5.38 | +4.82 |
-| 2 | 45.0 | 5 | 5 | -4.56 | +1.15 |
-| 3 | 67.5 | 3 | 6 | -5.03 | -3.33 |
-| 4 | 90.0 | 0 | 7 | -5.10 | -1.43 |
-| 5 | 112.5 | -3 | 6 | -5.39 | +2.57 |
-| 6 | 135.0 | -5 | 5 | -4.77 | -0.34 |
-| 7 | 157.5 | -6 | 3 | -5.35 | -3.54 |
-| 8 | 180.0 | -7 | 0 | -5.36 | +0.22 |
-| 9 | 202.5 | -6 | -3 | -5.36 | +4.83 |
-| 10 | 225.0 | -5 | -5 | -4.53 | +1.14 |
-| 11 | 247.5 | -3 | -6 | -5.01 | -3.35 |
-| 12 | 270.0 | 0 | -7 | -5.10 | -1.34 |
-| 13 | 292.5 | 3 | -6 | -5.38 | +2.45 |
-| 14 | 315.0 | 5 | -5 | -4.77 | -0.51 |
-| 15 | 337.5 | 6 | -3 | -5.36 | -3.65 |
+| 0 | 0.0 | 7 | 0 | -5.53 | -1.30 |
+| 1 | 22.5 | 6 | 3 | -5.69 | +4.61 |
+| 2 | 45.0 | 5 | 5 | -4.83 | +2.07 |
+| 3 | 67.5 | 3 | 6 | -5.16 | -1.74 |
+| 4 | 90.0 | 0 | 7 | -5.00 | +0.06 |
+| 5 | 112.5 | -3 | 6 | -5.13 | +2.86 |
+| 6 | 135.0 | -5 | 5 | -4.53 | -1.18 |
+| 7 | 157.5 | -6 | 3 | -5.24 | -5.17 |
+| 8 | 180.0 | -7 | 0 | -5.51 | -1.40 |
+| 9 | 202.5 | -6 | -3 | -5.67 | +4.62 |
+| 10 | 225.0 | -5 | -5 | -4.80 | +2.06 |
+| 11 | 247.5 | -3 | -6 | -5.14 | -1.76 |
+| 12 | 270.0 | 0 | -7 | -4.99 | +0.15 |
+| 13 | 292.5 | 3 | -6 | -5.12 | +2.74 |
+| 14 | 315.0 | 5 | -5 | -4.53 | -1.34 |
+| 15 | 337.5 | 6 | -3 | -5.25 | -5.28 |
 
 ## Running it
 
@@ -138,3 +140,6 @@ from a 100 µA bench source. The figures follow these definitions.
   past 1 dB compression and never above −5 dBm. Without compression the
   highest level is printed as a lower bound.
 - Stability: the Edwards-Sinsky µ factor from 1 to 150 GHz in all 16 states.
+- Quadrature: S21 of state 4 (Q alone at full scale) over S21 of state 0 (I
+  alone), from 57 to 64 GHz. The quadrature error is its phase less 90° and
+  the amplitude error its magnitude in dB, each the worst over the band.
