@@ -30,7 +30,7 @@ the worst corner is the worst of the five corners of the specification.
 | Figure | Limit | Typical | Worst corner | Testbench |
 |---|---|---|---|---|
 | RMS phase error, 57 to 64 GHz | at most 7° | 2.91° | 4.07° (slow_hot) | `sparam` |
-| RMS phase error, worst of 20 mismatch samples | at most 7° | 4.67° | 5.14° (fast_cold), open until slow_cold, slow_hot and fast_hot are rerun | `sparam` |
+| RMS phase error, worst of 20 mismatch samples | at most 7° | 4.67° | 5.36° (fast_hot), open until slow_hot is rerun | `sparam` |
 | RMS gain error at 60 GHz | at most 1.0 dB | 0.35 dB | 0.43 dB (slow_hot) | `sparam` |
 | Mean gain at 60 GHz | at least −10 dB | −5.13 dB | −8.71 dB (slow_hot) | `sparam` |
 | S11, 57 to 64 GHz | at most −9 dB | −18.4 dB | −13.3 dB (fast_cold) | `sparam` |
@@ -39,7 +39,7 @@ the worst corner is the worst of the five corners of the specification.
 | Input P1dB, 0° state | at least −15 dBm | above −5 dBm (no compression up to −5 dBm) | (typical only) | `p1db` |
 | Supply power | at most 55 mW | 53.3 mW | (typical only) | `power` |
 | Highest HBT VCE | at most 1.5 V | 1.03 V | 1.23 V (fast_cold) | `function` |
-| States in their bins, live code switching | 16 | 16 | 13 (fast_cold), open | `function` |
+| States in their bins, live code switching | 16 | 16 | 16 (fast_cold and slow_cold; slow_hot and fast_hot not rerun) | `function` |
 | Phase drift, 25 to 85 °C (stretch) | at most 7° | 2.55° | (typical only) | `drift` |
 | Stability factor µ, 1 to 150 GHz | at least 1 | 1.18 | 1.17 (slow_hot) | `stability` |
 | Gain law error of one VGA | at most 0.25 LSB | 0.17 LSB | 0.46 LSB (slow_cold), open | `vga_law` |
