@@ -58,7 +58,7 @@ C {lab_pin.sym} 920 -260 0 1 {name=l26 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rsil.sym} 920 -170 0 0 {name=RI4[3:0] w=1u l=0.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 920 -200 0 1 {name=l27 sig_type=std_logic lab=ei4[3:0]}
 C {lab_pin.sym} 920 -140 0 1 {name=l28 sig_type=std_logic lab=ci_n}
-T {I input pair, 8 separate units a side, each with its own 160 ohm emitter resistor (20 ohm a side), noise against gain} 0 -60 0 0 0.2 0.2 {}
+T {I input pair, 20 ohm degeneration a side, noise against gain. Eight Nx = 1 units a side at 375 uA, each with its own 160 ohm emitter resistor, because the kit draws every instance's area with its own 10 % spread} 0 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 20 0 0 {name=QIIN1[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -10 0 1 {name=l29 sig_type=std_logic lab=ci_p}
 C {lab_pin.sym} -20 20 0 0 {name=l30 sig_type=std_logic lab=i_p}
@@ -75,7 +75,8 @@ C {lab_pin.sym} 320 20 0 1 {name=l38 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rsil.sym} 320 110 0 0 {name=RIDEG2[7:0] w=1u l=21.8u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 80 0 1 {name=l39 sig_type=std_logic lab=ei_n[7:0]}
 C {lab_pin.sym} 320 140 0 1 {name=l40 sig_type=std_logic lab=ti}
-T {I tail, 20 separate units, each with its own 302 ohm emitter resistor (15 ohm in all), mirror from tail_i by emitter resistor ratio} 0 220 0 0 0.2 0.2 {}
+T {I tail, 20 Nx = 1 units at 300 uA, each with its own 302 ohm emitter resistor, mirrored from tail_i} 0 220 0 0 0.2 0.2 {}
+T {At slow_cold the tail VCE is 0.36 V with 0.52 V forward on the base-collector junction. Its current there is 0.9 % below its value at 0.86 V, with the same output conductance down to 0.2 V} 0 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QITAIL[19:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 270 0 1 {name=l41 sig_type=std_logic lab=ti}
 C {lab_pin.sym} -20 300 0 0 {name=l42 sig_type=std_logic lab=tail_i}
@@ -132,7 +133,7 @@ C {lab_pin.sym} 2320 -260 0 1 {name=l78 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rsil.sym} 2320 -170 0 0 {name=RQ4[3:0] w=1u l=0.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2320 -200 0 1 {name=l79 sig_type=std_logic lab=eq4[3:0]}
 C {lab_pin.sym} 2320 -140 0 1 {name=l80 sig_type=std_logic lab=cq_n}
-T {Q input pair, 8 separate units a side, each with its own 160 ohm emitter resistor (20 ohm a side), noise against gain} 1400 -60 0 0 0.2 0.2 {}
+T {Q input pair, 20 ohm degeneration a side, noise against gain. Eight Nx = 1 units a side at 375 uA, each with its own 160 ohm emitter resistor, because the kit draws every instance's area with its own 10 % spread} 1400 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1400 20 0 0 {name=QQIN1[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1420 -10 0 1 {name=l81 sig_type=std_logic lab=cq_p}
 C {lab_pin.sym} 1380 20 0 0 {name=l82 sig_type=std_logic lab=q_p}
@@ -149,7 +150,7 @@ C {lab_pin.sym} 1720 20 0 1 {name=l90 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rsil.sym} 1720 110 0 0 {name=RQDEG2[7:0] w=1u l=21.8u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 80 0 1 {name=l91 sig_type=std_logic lab=eq_n[7:0]}
 C {lab_pin.sym} 1720 140 0 1 {name=l92 sig_type=std_logic lab=tq}
-T {Q tail, 20 separate units, each with its own 302 ohm emitter resistor (15 ohm in all), mirror from tail_q by emitter resistor ratio} 1400 220 0 0 0.2 0.2 {}
+T {Q tail, 20 Nx = 1 units at 300 uA, each with its own 302 ohm emitter resistor, mirrored from tail_q} 1400 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1400 300 0 0 {name=QQTAIL[19:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1420 270 0 1 {name=l93 sig_type=std_logic lab=tq}
 C {lab_pin.sym} 1380 300 0 0 {name=l94 sig_type=std_logic lab=tail_q}
