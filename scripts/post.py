@@ -89,16 +89,6 @@ def sparam(folder):
     }
 
 
-def hybrid(folder):
-    frequency, data = _sweeps(folder, "hybrid_{k}.txt", 2, ("s_2_1",))
-    in_phase, quadrature = data["s_2_1"]
-    ratio = quadrature / in_phase
-    return {
-        "hybrid_quad_err_deg": float(np.abs(rfmeas.wrap_deg(np.degrees(np.angle(ratio)) - 90.0)).max()),
-        "hybrid_amp_err_db": float(np.abs(20.0 * np.log10(np.abs(ratio))).max()),
-    }
-
-
 def quadrature(folder):
     """Q path against the I path at the output: state 4 over state 0, less 90 degrees, worst over the band."""
     frequency, data = _sweeps(folder, "quadrature_{k}.txt", 2, ("s_2_1",))
@@ -237,7 +227,7 @@ def power(folder, window=1e-9):
 
 
 BENCHES = {
-    "sparam": sparam, "hybrid": hybrid, "quadrature": quadrature, "stability": stability, "drift": drift, "noise": noise,
+    "sparam": sparam, "quadrature": quadrature, "stability": stability, "drift": drift, "noise": noise,
     "noise_known": noise_known, "vga_law": vga_law, "function": function, "p1db": p1db, "power": power,
 }
 

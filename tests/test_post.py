@@ -69,17 +69,6 @@ def test_garbled_wrdata_fails(tmp_path):
         post.read_wrdata(path)
 
 
-def test_hybrid_quadrature_and_amplitude(tmp_path):
-    in_phase = np.full(3, 0.5 + 0j)
-    quadrature = 0.5 * np.exp(1j * np.radians([88.0, 90.0, 93.0])) * np.array([1.0, 1.0, 1.1])
-    write_states(tmp_path, "hybrid_{k}.txt", [in_phase, quadrature])
-    figures = post.hybrid(tmp_path)
-    assert figures["hybrid_quad_err_deg"] == pytest.approx(3.0)
-    assert figures["hybrid_amp_err_db"] == pytest.approx(20 * np.log10(1.1))
-    write_states(tmp_path, "hybrid_{k}.txt", [quadrature, in_phase])
-    assert post.hybrid(tmp_path)["hybrid_quad_err_deg"] > 170
-
-
 def quadrature_states(folder, error_deg, gain_ratio):
     in_phase = np.full(3, 0.5 + 0j)
     quadrature = 0.5 * np.asarray(gain_ratio) * np.exp(1j * np.radians(90.0 + np.asarray(error_deg)))
