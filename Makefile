@@ -56,7 +56,7 @@ noise_contrib: netlists benches
 
 # Shortest benches at the crossings of the corners, outside sign-off
 crossings: netlists benches layout
-	signoff sim benches/crossings.toml sparam vga_law function -j $(JOBS) --out build/signoff/crossings
+	signoff sim benches/crossings.toml sparam quadrature vga_law function -j $(JOBS) --out build/signoff/crossings
 
 test:
 	$(PYTHON) -m pytest -q tests

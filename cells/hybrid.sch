@@ -71,14 +71,14 @@ C {lab_pin.sym} 960 -70 0 0 {name=p44 sig_type=std_logic lab=gnd}
 T {node shunts, output ones carry 24 fF of the match. Input, isolated and shunt-arm values are set for the least quadrature error over the five corners} 440 -420 0 0 0.2 0.2 {}
 T {isolated-port loads, 19.5 ohm in rppd. The quadrature follows this load at about 1 deg an ohm, and rsil would move it by -26 % at fast_cold and +35 % at slow_hot} 920 -420 0 0 0.2 0.2 {}
 T {AC coupling, 1 pF} -40 20 0 0 0.2 0.2 {}
-T {series match, about 250 pH into the VGA input (13 - j58 ohm a side at 60 GHz with its wire, typical). The Q match is 15 pH shorter than the I match, which centres the quadrature over the corners} -40 180 0 0 0.2 0.2 {}
+T {series match into the VGA input with its drawn wiring, 183 pH for I and 172 pH for Q. The extracted core puts about 15 fF on each base net, which lowers the input resistance, so the match is shorter than on the schematic. Both scale together, because any difference between them moves the quadrature about 6 deg per 10 pH} -40 180 0 0 0.2 0.2 {}
 T {base bias feed, 5 kohm} 480 20 0 0 0.2 0.2 {}
 T {Fed ahead of the match inductor, where the port is near 20 ohm, so the} 480 40 0 0 0.2 0.2 {}
 T {feed resistors take under 0.1 dB of the signal.} 480 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 120 0 0 {name=C9 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 90 0 0 {name=p45 sig_type=std_logic lab=through_p}
 C {lab_pin.sym} 0 150 0 0 {name=p46 sig_type=std_logic lab=feed_q_p}
-C {ind_q13.sym} 0 280 0 0 {name=L9 l=239p spiceprefix=X}
+C {ind_q13.sym} 0 280 0 0 {name=L9 l=172p spiceprefix=X}
 C {lab_pin.sym} 0 250 0 0 {name=p47 sig_type=std_logic lab=feed_q_p}
 C {lab_pin.sym} 0 310 0 0 {name=p48 sig_type=std_logic lab=q_p}
 C {sg13g2_pr/rppd.sym} 480 120 0 0 {name=R3 w=0.5e-6 l=9.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 480 150 0 0 {name=p50 sig_type=std_logic lab=vbias}
 C {sg13g2_pr/cap_cmim.sym} 120 120 0 0 {name=C10 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 120 90 0 0 {name=p51 sig_type=std_logic lab=coupled_p}
 C {lab_pin.sym} 120 150 0 0 {name=p52 sig_type=std_logic lab=feed_i_p}
-C {ind_q13.sym} 120 280 0 0 {name=L10 l=254p spiceprefix=X}
+C {ind_q13.sym} 120 280 0 0 {name=L10 l=183p spiceprefix=X}
 C {lab_pin.sym} 120 250 0 0 {name=p53 sig_type=std_logic lab=feed_i_p}
 C {lab_pin.sym} 120 310 0 0 {name=p54 sig_type=std_logic lab=i_p}
 C {sg13g2_pr/rppd.sym} 600 120 0 0 {name=R4 w=0.5e-6 l=9.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 600 150 0 0 {name=p56 sig_type=std_logic lab=vbias}
 C {sg13g2_pr/cap_cmim.sym} 240 120 0 0 {name=C11 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 240 90 0 0 {name=p57 sig_type=std_logic lab=through_n}
 C {lab_pin.sym} 240 150 0 0 {name=p58 sig_type=std_logic lab=feed_q_n}
-C {ind_q13.sym} 240 280 0 0 {name=L11 l=239p spiceprefix=X}
+C {ind_q13.sym} 240 280 0 0 {name=L11 l=172p spiceprefix=X}
 C {lab_pin.sym} 240 250 0 0 {name=p59 sig_type=std_logic lab=feed_q_n}
 C {lab_pin.sym} 240 310 0 0 {name=p60 sig_type=std_logic lab=q_n}
 C {sg13g2_pr/rppd.sym} 720 120 0 0 {name=R5 w=0.5e-6 l=9.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 720 150 0 0 {name=p62 sig_type=std_logic lab=vbias}
 C {sg13g2_pr/cap_cmim.sym} 360 120 0 0 {name=C12 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 90 0 0 {name=p63 sig_type=std_logic lab=coupled_n}
 C {lab_pin.sym} 360 150 0 0 {name=p64 sig_type=std_logic lab=feed_i_n}
-C {ind_q13.sym} 360 280 0 0 {name=L12 l=254p spiceprefix=X}
+C {ind_q13.sym} 360 280 0 0 {name=L12 l=183p spiceprefix=X}
 C {lab_pin.sym} 360 250 0 0 {name=p65 sig_type=std_logic lab=feed_i_n}
 C {lab_pin.sym} 360 310 0 0 {name=p66 sig_type=std_logic lab=i_n}
 C {sg13g2_pr/rppd.sym} 840 120 0 0 {name=R6 w=0.5e-6 l=9.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}

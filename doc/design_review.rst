@@ -150,7 +150,10 @@ ideal bench sinks for the DAC currents, before the chain was assembled. The
 deck drives the input pair from 50 Ω a side through 10 pF and loads the output
 with a noiseless 100 Ω. The command was ``ngspice -b early_slow_hot.sp`` at the
 slow_hot corner, in the 0° state (I code +7, Q code 0). The last column is the
-same deck with the quad resistors and legs changed.
+same deck with the quad resistors and legs changed. That deck was a scratch
+file of the first cut and was not kept, so these figures cannot be rerun as
+they stand; ``make noise_contrib CORNER=slow_hot`` gives the same breakdown on
+the whole chain.
 
 .. list-table::
    :header-rows: 1

@@ -177,3 +177,43 @@ level is past 1 dB compression it halves the bracket until it is at most 0.5 dB
 wide. At typical it runs six levels in 5.2 minutes and reads 0.79 dB of
 compression at −5 dBm (``signoff sim signoff/rubiqa.toml p1db --corner
 typical``).
+
+Quadrature moving with mismatch and corner
+------------------------------------------
+
+In the first cut the angle between the 90° and 0° states moved from −1.8° at
+typical to −10.7° at fast_cold and −22° in one fast_cold mismatch sample (60
+GHz), and every failing mismatch sample and the three failing ``function``
+states at fast_cold were this error. Two causes were found. Each input pair was
+one Nx = 8 instance a side, and the kit draws every npn13G2 instance's area
+with its own 10 % spread, which the series-resonated VGA input turns into
+degrees. The corner term came from the hybrid's isolated-port loads in rsil,
+which fall by 26 % at fast_cold and rise by 35 % at slow_hot and move the
+quadrature by about 1° an ohm. The hybrid's own capacitors at the bcs corner
+add about 4° at 57 GHz, and the VGA inputs themselves little.
+
+The input pairs and tails are now separate Nx = 1 units, each with its own
+emitter resistor, and the isolated-port loads are rppd (±10 %, +170 ppm/K).
+The hybrid's values were re-centred over the five corners. On the schematic
+the worst of 20 mismatch samples fell from 9.88° to 5.36°, and fast_cold
+lands all 16 states in ``function``. A single-section lumped branch-line did
+not hold ±3° and ±0.5 dB against the capacitor corner in a search over its
+values, so the project rows ``quadrature_error`` and ``quadrature_amplitude``
+stay open.
+
+Extracted core losing gain
+--------------------------
+
+With the drawn interpolator in the chain the mean gain fell from −5.1 dB to
+−9.2 dB at typical and −12.7 dB at slow_hot, below the −10 dB limit. The
+extraction puts about 15 fF on each input-pair base net (the schematic
+estimate was 6 fF) and 33 fF on each output. The shunt capacitance at the
+base lowers the input resistance that the series match sees, so the 249 pH
+match over-resonated it. A sweep of the match with the extracted core
+(scaled together, then the I and Q values apart) set it to 183 pH for I and
+172 pH for Q. Any difference between the two moves the quadrature by about 6°
+per 10 pH, so they scale together. The mean gain is then −5.5 dB at typical
+and −6.9 dB at slow_cold. The layout was also reworked against this loss
+(resistors under their transistors, one input-pair row, gnd tracks between
+the differential tracks), which brought the one-state probe from −22.7 dB to
+−9.3 dB before the match was changed.

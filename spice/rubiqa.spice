@@ -18,25 +18,39 @@ xdac_q q_sign q_mag2 q_mag1 q_mag0 pd_qp pd_qn vbn vref_sign vref_mag gnd dac
 xbias iref vbn tail_i tail_q vbin vref_sign vref_mag vcc gnd bias
 
 * Estimated wire loads between the blocks. The RF nets are short runs on the
-* top metals; the DAC and bias nets cross the core and are longer.
-* Those on the core's ports are scaled by core_wires: 1 with the core's
-* schematic, 0 with its extracted layout, which holds that wiring.
+* top metals; the DAC and bias nets cross to the blocks beside the core.
 cw_bal_p bal_p gnd 8f
 cw_bal_n bal_n gnd 8f
-cw_vga_ip vga_ip gnd {6e-15*core_wires}
-cw_vga_in vga_in gnd {6e-15*core_wires}
-cw_vga_qp vga_qp gnd {6e-15*core_wires}
-cw_vga_qn vga_qn gnd {6e-15*core_wires}
-cw_out_p out_p gnd {15e-15*core_wires}
-cw_out_n out_n gnd {15e-15*core_wires}
-cw_pd_ip pd_ip gnd {12e-15*core_wires}
-cw_pd_in pd_in gnd {12e-15*core_wires}
-cw_pd_qp pd_qp gnd {12e-15*core_wires}
-cw_pd_qn pd_qn gnd {12e-15*core_wires}
-cw_tail_i tail_i gnd {5e-15*core_wires}
-cw_tail_q tail_q gnd {5e-15*core_wires}
+cw_vga_ip vga_ip gnd 1f
+cw_vga_in vga_in gnd 1f
+cw_vga_qp vga_qp gnd 1f
+cw_vga_qn vga_qn gnd 1f
+cw_out_p out_p gnd 4f
+cw_out_n out_n gnd 4f
+cw_pd_ip pd_ip gnd 6f
+cw_pd_in pd_in gnd 6f
+cw_pd_qp pd_qp gnd 6f
+cw_pd_qn pd_qn gnd 6f
+cw_tail_i tail_i gnd 3f
+cw_tail_q tail_q gnd 3f
 cw_vbin vbin gnd 10f
 cw_vbn vbn gnd 20f
 cw_vref_sign vref_sign gnd 10f
 cw_vref_mag vref_mag gnd 10f
+
+* Wiring inside the drawn core, as its extraction gives it. Scaled by
+* core_wires: 1 with the core's schematic, 0 with its extracted layout,
+* which holds it already.
+cc_vga_ip vga_ip gnd {15e-15*core_wires}
+cc_vga_in vga_in gnd {15e-15*core_wires}
+cc_vga_qp vga_qp gnd {15e-15*core_wires}
+cc_vga_qn vga_qn gnd {15e-15*core_wires}
+cc_out_p out_p gnd {33e-15*core_wires}
+cc_out_n out_n gnd {33e-15*core_wires}
+cc_pd_ip pd_ip gnd {28e-15*core_wires}
+cc_pd_in pd_in gnd {28e-15*core_wires}
+cc_pd_qp pd_qp gnd {28e-15*core_wires}
+cc_pd_qn pd_qn gnd {28e-15*core_wires}
+cc_tail_i tail_i gnd {38e-15*core_wires}
+cc_tail_q tail_q gnd {38e-15*core_wires}
 .ends rubiqa
