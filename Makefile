@@ -11,7 +11,7 @@ PYTHON_EXE ?= $(PYTHON)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup netlists benches sim table test signoff noise_contrib crossings layout layout-png clean
+.PHONY: setup netlists benches sim table test signoff noise_contrib crossings route_inductance layout layout-png clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -57,6 +57,18 @@ noise_contrib: netlists benches
 # Shortest benches at the crossings of the corners, outside sign-off
 crossings: netlists benches layout
 	signoff sim benches/crossings.toml sparam quadrature vga_law function -j $(JOBS) --out build/signoff/crossings
+
+# Schematic chain with and without the core's route inductance at 1 pH/um
+ROUTE_GROUPS := all emitter trunk
+
+route_inductance: netlists benches layout
+	signoff sim benches/routes.toml sparam quadrature -j 2 --out build/signoff/routes_none
+	for group in $(ROUTE_GROUPS); do \
+	  $(PYTHON) scripts/route_inductance.py build/layout/magic.log build/netlist/interpolator.spice \
+	    build/routes/$$group/interpolator.spice --group $$group || exit 1; \
+	  signoff sim benches/routes.toml sparam quadrature -j 2 -D core=build/routes/$$group/interpolator.spice \
+	    --out build/signoff/routes_$$group || exit 1; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests
