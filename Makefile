@@ -51,7 +51,7 @@ CORNER ?= typical
 NOISE_CONTRIB := build/signoff/noise_contrib_$(CORNER)
 
 noise_contrib: netlists benches
-	signoff sim $(CONFIG) noise_contrib --corner $(CORNER) -j 1 --out $(NOISE_CONTRIB)
+	signoff sim benches/schematic_core.toml noise_contrib --corner $(CORNER) -j 1 --out $(NOISE_CONTRIB)
 	$(PYTHON) scripts/noise_contrib.py $(NOISE_CONTRIB)/spec/noise_contrib/$(CORNER)/contributions.txt
 
 # Shortest benches at the crossings of the corners, outside sign-off
@@ -62,11 +62,11 @@ crossings: netlists benches layout
 ROUTE_GROUPS := all emitter trunk
 
 route_inductance: netlists benches layout
-	signoff sim benches/routes.toml sparam quadrature -j 2 --out build/signoff/routes_none
+	signoff sim benches/schematic_core.toml sparam quadrature --corner typical -j 2 --out build/signoff/routes_none
 	for group in $(ROUTE_GROUPS); do \
 	  $(PYTHON) scripts/route_inductance.py build/layout/magic.log build/netlist/interpolator.spice \
 	    build/routes/$$group/interpolator.spice --group $$group || exit 1; \
-	  signoff sim benches/routes.toml sparam quadrature -j 2 -D core=build/routes/$$group/interpolator.spice \
+	  signoff sim benches/schematic_core.toml sparam quadrature --corner typical -j 2 -D core=build/routes/$$group/interpolator.spice \
 	    --out build/signoff/routes_$$group || exit 1; \
 	done
 

@@ -142,6 +142,171 @@ testbench). A later review of the plan added case 14.
      - Not built yet. The rule stands in the layout and model entries of
        ``signoff/pending``.
 
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and rerun outside CI: a clean clone's CI
+run, the ``sparam`` mismatch samples state by state, the ``function`` waveform
+at fast_cold and a ``.noise`` run at slow_hot with every device's contribution
+listed. Its findings and their status:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage and status
+   * - C1
+     - The I/Q quadrature moves with mismatch and with the corner (−1.8° at
+       typical, −10.7° at fast_cold, −22° in one fast_cold sample, 60 GHz),
+       and it is the error of every failing mismatch sample and of the three
+       failing ``function`` states at fast_cold.
+     - high
+     - Input pairs and tails built from Nx = 1 units, each with its own
+       emitter resistor. The corner term was the hybrid's rsil isolated-port
+       loads, now rppd, and the hybrid was re-centred. The series match was
+       retuned to the extracted core.
+     - ``quadrature`` testbench (state 4 against state 0 at the output) with
+       project rows ``quadrature_error`` (at most 3°, every corner),
+       ``quadrature_amplitude`` (at most 0.5 dB) and ``quadrature_mismatch``
+       (at most 9°, 20 samples at typical). Locked rows
+       ``phase_error_mismatch`` and ``function``. Figures in the README's
+       results table.
+   * - C2
+     - The front end costs about 3 dB of noise figure, and even lossless
+       passives leave 16.4 dB at slow_hot, because the idle quad gives over
+       half of the added noise.
+     - high
+     - Budgeted contribution by contribution (``make noise_contrib``). Three
+       attempts on the quads (a bleed around them, the bleed with two units a
+       transistor, doubled emitter resistors) and the retuned match were run.
+       None closes 16 dB at slow_hot, see ``doc/noise.rst``.
+     - Locked row ``noise_figure``, open at the slow corners with its best
+       figure in ``signoff/pending``.
+   * - C3
+     - The VGA tail's VCE falls to 0.36 V at slow_cold.
+     - medium
+     - Shown to hold: 0.52 V forward on the base-collector junction, inside
+       the 0.55 V margin, and a tail deck at slow_cold gives 5.885 mA at
+       0.36 V against 5.941 mA at 0.86 V with the same output conductance down
+       to 0.2 V. No circuit change.
+     - ``function`` figure ``vce_min_v``; the crossing runs (``doc/crossings.rst``).
+   * - C4
+     - ``p1db`` took about 20 of CI's minutes.
+     - low
+     - A 5 dB rise from −30 dBm, then a halved bracket down to 0.5 dB.
+     - Locked row ``input_p1db``; the CI time in the README.
+
+Review of the new direction
+---------------------------
+
+One reviewer worked cases through the plan of this work by hand before it was
+built. Its findings changed the work as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage and status
+   * - D1
+     - Lowering the loaded Q at the VGA inputs costs gain or phase, and a
+       larger input device costs 3.4 dB of gain.
+     - high
+     - Mismatch taken from the unit count at today's current density (fT of
+       a unit at 375 µA is 275 GHz against 278 GHz for the Nx = 8 device).
+     - Locked row ``phase_error_mismatch``. Note that the retuned match of the
+       extracted core did raise the loaded Q, and the quadrature now moves
+       about 6° per 10 pH of difference between the I and Q match.
+   * - D2
+     - The named noise levers do not close 16 dB at slow_hot, and two break
+       the mean gain.
+     - high
+     - Budgeted first; three attempts recorded; the best figure and the
+       analysis are in ``doc/noise.rst`` and ``signoff/pending``.
+     - Locked row ``noise_figure``, open.
+   * - D3
+     - Magic extracts no inductance, and the emitter routes of a unit-built
+       input pair are the largest layout parasitic.
+     - high
+     - The layout script prints every route length, and ``make
+       route_inductance`` runs the schematic chain with 1 pH/µm in series.
+     - ``doc/layout.rst``: the emitter routes cost +0.10 dB and −0.6°, within
+       0.5 dB and 1°. The input-pair base trunks cost 0.9 dB and 1.8° and are
+       open (``base_route_inductance`` in ``signoff/pending``).
+   * - D4
+     - The least-rms table on an ideal constellation is not the nominal one.
+     - medium
+     - The code-table generator works within a gain window.
+     - Not built yet (``code_table`` in ``signoff/pending``).
+   * - D5
+     - The rule on Nx forbids Nx = 1 units.
+     - low
+     - Restated: no two units share all three nets, and the unit count of
+       each quad transistor is read in the extracted netlist.
+     - Read once: each quad transistor is four separate nx = 1 devices
+       (``doc/layout.rst``).
+
+Review of the quad-current bleed
+--------------------------------
+
+A bleed from vcc into each quad's common-emitter node, taking a fraction of
+the input pair's current around the quad, was proposed as a noise lever and
+reviewed by hand before it was built, from the specification, the
+architecture and the change alone. It was then tried on the schematic as an
+attempt (``doc/noise.rst``) and not adopted, because it lost the mean gain at
+slow_hot and gave back 0.15 dB of noise figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage and status
+   * - B1
+     - The bleed current bypasses the load, so the quad collectors rise by
+       2·b·I0·R_L, and the quad VCE reaches 1.50 to 1.56 V at fast_cold for
+       b = 0.4.
+     - high
+     - Raise the load to 100/(1 − b) Ω, or keep b ≤ 0.27.
+     - Not adopted. The attempt's operating point gave about 1.40 V (37 %
+       bleed) and 1.51 V (53 %) at fast_cold.
+   * - B2
+     - Even with the idle quad removed the floor is 15.6 dB at slow_hot, and
+       the bleed alone reaches only 17.4 to 18.0 dB.
+     - high
+     - Not the bleed alone: the idle quad's current would have to fall to a
+       few per cent at code 0.
+     - Confirmed by the attempt: 18.95 dB at slow_hot (``doc/noise.rst``).
+   * - B3
+     - An rsil bleed from vcc drifts the quad current with the corner and
+       breaks the gain law (4.3° rms at fast_cold).
+     - high
+     - A PMOS mirrored from the reference, or rppd.
+     - The attempt used rppd. Not adopted.
+   * - B4
+     - The bleed's impedance at the input-pair collector and the lower quad
+       current cost 0.5 to 0.9 dB at slow_hot.
+     - medium
+     - Budget the collector node from the extraction.
+     - Confirmed by the attempt: mean gain −10.06 dB at slow_hot.
+   * - B5
+     - A narrow rppd bleed heats itself by about 80 K, which the benches do
+       not show.
+     - low
+     - At least 2 µm wide.
+     - Not adopted.
+
+
 Early interpolator runs
 -----------------------
 
