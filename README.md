@@ -92,18 +92,25 @@ Set up, then run the tests of the measurement code:
 make setup test
 ```
 
-List the noise of each group of devices in the 0° state at one corner
-(idle quad, active quad, input pairs, loads, passives, bias and DAC), with the
-noise figure that would remain without each group:
+Draw the interpolator core in Magic (`build/layout/interpolator.gds`), and
+its picture:
 
 ```
-make noise_contrib CORNER=slow_hot
+make layout layout-png
 ```
 
-`make signoff` runs the whole sign-off (every corner, 20 mismatch samples
-where a row asks for them), as `.ci/run` does. The whole of `.ci/run` took 1817 s (30.3 minutes) on a clean
-clone with 8 cores, a little over the 30-minute aim. The compression sweep and
-the hot-corner operating points set its length.
+These make targets run outside CI, and their results are recorded in `doc/`:
+
+| Command | What it runs | Recorded in |
+|---|---|---|
+| `make noise_contrib CORNER=slow_hot` | noise of each group of devices in the 0° state at one corner, and the noise figure without each group | `doc/noise.rst` |
+| `make route_inductance` | the schematic chain at typical with the core's route lengths at 1 pH/µm in series | `doc/layout.rst` |
+| `make crossings` | `sparam`, `quadrature`, `vga_law` and `function` at the crossing corners | `doc/crossings.rst` |
+
+`make signoff` runs the whole sign-off of `signoff/rubiqa.toml` (every corner,
+20 mismatch samples where a row asks for them), and `.ci/run` also runs
+`signoff/interpolator.toml`, the drawn core's own DRC, LVS, extraction and
+layout fault. CI_TIME_PLACEHOLDER
 
 ## Ports
 
@@ -121,12 +128,13 @@ the hot-corner operating points set its length.
 | Path | Contents |
 |---|---|
 | `cells/` | Leaf schematics (xschem): `balun`, `hybrid`, `interpolator`, `predistortion`, `dac`, `bias`, and the inductor symbol |
-| `spice/` | Top level `rubiqa` with estimated wire loads, and the inductor model (Q = 13 at 60 GHz) |
-| `benches/` | ngspice testbenches and their shared fixture |
-| `scripts/` | Figures from the testbench data, the code-pin drivers, the operating-point seed and the state table |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review and design failures |
-| `tests/` | Tests of the measurement code, with their cases |
+| `layout/` | Magic script that draws the interpolator core |
+| `spice/` | Top level `rubiqa` with estimated wire loads, the inductor model (Q = 13 at 60 GHz) and the wire-load switch for the schematic or extracted core |
+| `benches/` | ngspice testbenches, their shared fixture, and the configurations of the runs outside sign-off (crossing corners, core as a schematic) |
+| `scripts/` | Figures from the testbench data, the code-pin drivers, the operating-point seed, the state table, the noise contributions, the route inductance and the layout picture |
+| `signoff/` | Sign-off configurations (`rubiqa`, `interpolator`), the locked limits and the pending list |
+| `doc/` | Design review, design failures, layout, noise and crossing runs |
+| `tests/` | Tests of the measurement code, with their cases, and the planted layout fault |
 
 ## Testbenches
 
@@ -144,9 +152,10 @@ from a 100 µA bench source. The figures follow these definitions.
   16 codes are stepped through the pins, 1 ns each. A state counts when its
   phase lies within ±11.25° of k·22.5° and its amplitude within 3 dB of the
   mean, measured from 0.5 ns to 1 ns into the state.
-- Input P1dB: 0° state, 1 dB steps from −30 dBm, stopping at the first level
-  past 1 dB compression and never above −5 dBm. Without compression the
-  highest level is printed as a lower bound.
+- Input P1dB: 0° state, 5 dB steps from −30 dBm and never above −5 dBm. Past
+  1 dB compression the bracket is halved until it is at most 0.5 dB wide, and
+  the figure is interpolated in it. Without compression the highest level is
+  printed as a lower bound.
 - Stability: the Edwards-Sinsky µ factor from 1 to 150 GHz in all 16 states.
 - Quadrature: S21 of state 4 (Q alone at full scale) over S21 of state 0 (I
   alone), from 57 to 64 GHz. The quadrature error is its phase less 90° and
