@@ -33,14 +33,10 @@ build/benches/codes_pwl.spice: scripts/codes.py scripts/rfmeas.py
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/codes.py --output $@
 
-# Seed Newton at the typical operating point of the current netlists, with the
-# core's schematic and with its extracted layout
-build/benches/nodeset.spice: $(NETLISTS) build/extracted/interpolator.spice scripts/seed.py spice/rubiqa.spice spice/inductor.spice spice/wires_schematic.spice spice/wires_extracted.spice benches/fixture.spice benches/block.spice
+# Seed Newton at the typical operating point of the current netlists
+build/benches/nodeset.spice: $(NETLISTS) scripts/seed.py spice/rubiqa.spice spice/inductor.spice spice/wires_schematic.spice benches/fixture.spice benches/block.spice
 	@mkdir -p $(@D)
-	$(PYTHON) scripts/seed.py --output $@ --block-output build/benches/nodeset_block.spice --extracted build/extracted/interpolator.spice
-
-build/extracted/interpolator.spice: build/layout/interpolator.gds signoff/interpolator.toml
-	signoff extract signoff/interpolator.toml interpolator
+	$(PYTHON) scripts/seed.py --output $@ --block-output build/benches/nodeset_block.spice
 
 # Every bench once at the typical corner, side by side, then the 16-state table
 sim: netlists benches

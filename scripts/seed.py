@@ -6,12 +6,6 @@ point that stalls at zero collector current. The testbenches start Newton from
 the typical solution of the same state instead, with .nodeset lines that the
 parameter seed_state selects. They guide the first iterations only and do not
 change the solution.
-
-The core is solved twice, from its schematic and from its extracted layout,
-because the two name the nodes inside the core differently. The parameter
-core_wires (1 with the schematic core, 0 with the extracted one) picks the
-matching set with .if, since ngspice refuses a parameter expression on a node
-that does not exist.
 """
 
 import argparse
@@ -44,13 +38,13 @@ def cell_netlist(path):
     return re.sub(r"^\.end\s*$", "", text, flags=re.M)
 
 
-def seed_deck(root, kit, cells, wires):
+def seed_deck(root, kit):
     models = Path(kit) / "libs.tech" / "ngspice" / "models"
     lines = ["Operating-point seed, typical corner"]
     lines += [f".lib {models / name} {section}" for name, section in LIBRARIES]
     lines += [".option method=gear reltol=1e-4", ".temp 25", ".param vdd=3.3"]
-    lines += [f".include {cells}"]
-    lines += [f".include {root / 'spice' / 'inductor.spice'}", f".include {wires}"]
+    lines += [f".include {root / 'build' / 'benches' / 'seed_cells.spice'}"]
+    lines += [f".include {root / 'spice' / 'inductor.spice'}", f".include {root / 'spice' / 'wires_schematic.spice'}"]
     lines += [f".include {root / 'benches' / 'fixture.spice'}", f".include {root / 'benches' / 'codes_dc.spice'}"]
     lines += ["vsupply vcc 0 dc {vdd}", "iref_bench vcc iref dc 100u", "rsource rf_in 0 50", "rload out_p out_n 100"]
     lines += [".control", "let k = 0", "while k < 16", f".include {root / 'benches' / 'state.ctl'}", "op",
@@ -58,11 +52,11 @@ def seed_deck(root, kit, cells, wires):
     return "\n".join(lines) + "\n"
 
 
-def block_deck(root, kit, cells):
+def block_deck(root, kit):
     lines = ["Operating-point seed of the block testbench, typical corner"]
     lines += [f".lib {Path(kit) / 'libs.tech' / 'ngspice' / 'models' / name} {section}" for name, section in LIBRARIES]
     lines += [".option method=gear reltol=1e-4", ".temp 25", ".param vdd=3.3"]
-    lines += [f".include {cells}"]
+    lines += [f".include {root / 'build' / 'benches' / 'seed_cells.spice'}"]
     lines += [f".include {root / 'benches' / name}" for name in ("code_drivers.spice", "codes_dc.spice", "block.spice")]
     lines += ["vsupply vcc 0 dc {vdd}", "iref_bench vcc iref dc 100u", "rport i_p i_n 100", "rload out_p out_n 100"]
     lines += [".control", "let k = 0", "while k < 15", "let code_i = k - 7", "let code_q = 0",
@@ -92,15 +86,28 @@ def node_voltages(operating_point):
     return {name: value for name, value in values.items() if "#" not in name}
 
 
-def nodeset_lines(states):
-    """.nodeset lines for every node, chosen by seed_state where the states differ."""
+def inside_core(name, core):
+    """A node inside the core's devices or on a unit's emitter, which its extracted layout names otherwise."""
+    if not name.startswith(core):
+        return False
+    rest = name[len(core):]
+    return "." in rest or "[" in rest
+
+
+def nodeset_lines(states, core="xdut.xcore."):
+    """.nodeset lines for every node, chosen by seed_state where the states differ.
+
+    Nodes inside the core take the first state's value alone, since ngspice
+    refuses a parameter expression on a node that does not exist, and the
+    extracted core names them otherwise.
+    """
     names = sorted(states[0])
     if any(sorted(state) != names for state in states):
         raise SeedError("the states' operating points hold different nodes")
     lines = []
     for name in names:
         values = [state[name] for state in states]
-        if max(values) - min(values) < 1e-3:
+        if max(values) - min(values) < 1e-3 or inside_core(name, core):
             lines.append(f".nodeset v({name})={values[0]:.6g}")
             continue
         expression = f"{values[-1]:.6g}"
@@ -110,21 +117,12 @@ def nodeset_lines(states):
     return lines
 
 
-def seed_file(schematic, extracted=None):
-    """The seed of both views of the core, each under its own value of core_wires."""
-    lines = [".param seed_state=0", ".if (core_wires == 1)"] + nodeset_lines(schematic)
-    if extracted:
-        lines += [".else"] + nodeset_lines(extracted)
-    return lines + [".endif"]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--root", default=".", help="project folder")
     parser.add_argument("--output", required=True, help="nodeset file for decks with the rubiqa fixture")
     parser.add_argument("--block-output", required=True,
                         help="the same nodes seen from a block testbench, without the xdut level")
-    parser.add_argument("--extracted", help="extracted netlist of the interpolator core, seeded as well")
     args = parser.parse_args(argv)
     root = Path(args.root).resolve()
     kit_root = os.environ.get("PDK_ROOT")
@@ -133,53 +131,40 @@ def main(argv=None):
         return 1
     kit = Path(kit_root) / "ihp-sg13g2"
 
-    # Restore the leaf netlists as subcircuits, once with the core's schematic
-    # and once with its extracted layout
+    # Restore the leaf netlists as subcircuits
     bench_folder = root / "build" / "benches"
     bench_folder.mkdir(parents=True, exist_ok=True)
-    cells = {}
+    cells = []
     for cell in CELLS:
         path = root / "build" / "netlist" / f"{cell}.spice"
         if not path.is_file():
             print(f"seed: {path} is missing", file=sys.stderr)
             return 1
-        cells[cell] = cell_netlist(path)
-    views = {"schematic": (bench_folder / "seed_cells.spice", root / "spice" / "wires_schematic.spice")}
-    views["schematic"][0].write_text("\n".join(cells.values()))
-    if args.extracted:
-        path = Path(args.extracted)
-        if not path.is_file():
-            print(f"seed: {path} is missing", file=sys.stderr)
-            return 1
-        views["extracted"] = (bench_folder / "seed_cells_extracted.spice", root / "spice" / "wires_extracted.spice")
-        core = {**cells, "interpolator": cell_netlist(path)}
-        views["extracted"][0].write_text("\n".join(core.values()))
+        cells.append(cell_netlist(path))
+    (bench_folder / "seed_cells.spice").write_text("\n".join(cells))
 
-    # Solve the typical operating points from gmin stepping, once per view,
-    # with the fixture's own seed emptied: the 16 states of the chain, then
-    # the 15 I codes of the block testbench
+    # Solve the typical operating points from gmin stepping, once, with the
+    # fixture's own seed emptied: the 16 states of the chain, then the 15 I
+    # codes of the block testbench
     header = "* Operating-point seed from the typical corner, written by scripts/seed.py\n"
     Path(args.output).write_text(header)
-    states, codes = {}, {}
     with tempfile.TemporaryDirectory() as folder:
         init = [f"osdi {kit / 'libs.tech' / 'ngspice' / 'osdi' / name}" for name in OSDI]
         Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "\n".join(init) + "\n")
         try:
-            for view, (cell_file, wires) in views.items():
-                print(f"seed: solving the typical operating point of every state, {view} core")
-                states[view] = solve(folder, kit, root, seed_deck(root, kit, cell_file, wires),
-                                     "seed.sp", "seed_op", 16)
-                print(f"seed: solving the typical operating point of every I code of the block, {view} core")
-                codes[view] = solve(folder, kit, root, block_deck(root, kit, cell_file), "block.sp", "block_op", 15)
-            lines = seed_file(states["schematic"], states.get("extracted"))
-            block = seed_file(codes["schematic"], codes.get("extracted"))
+            print("seed: solving the typical operating point of every state")
+            states = solve(folder, kit, root, seed_deck(root, kit), "seed.sp", "seed_op", 16)
+            print("seed: solving the typical operating point of every I code of the block")
+            codes = solve(folder, kit, root, block_deck(root, kit), "block.sp", "block_op", 15)
+            lines = nodeset_lines(states)
+            block = nodeset_lines(codes, core="xcore.")
         except SeedError as error:
             print(f"seed: {error}", file=sys.stderr)
             return 1
 
-    Path(args.output).write_text(header + "\n".join(lines) + "\n")
-    Path(args.block_output).write_text(header + "\n".join(block) + "\n")
-    print(f"seed: wrote {len(lines)} lines to {args.output} and {len(block)} to {args.block_output}")
+    Path(args.output).write_text(header + ".param seed_state=0\n" + "\n".join(lines) + "\n")
+    Path(args.block_output).write_text(header + ".param seed_state=0\n" + "\n".join(block) + "\n")
+    print(f"seed: wrote {len(lines)} nodes to {args.output} and {len(block)} to {args.block_output}")
     return 0
 
 

@@ -18,14 +18,12 @@ def test_nodeset_lines_choose_by_state_where_states_differ():
         seed.nodeset_lines([{"a": 1.0}, {"b": 1.0}])
 
 
-def test_each_view_of_the_core_has_its_own_branch():
-    schematic = [{"xdut.xcore.ci_p": 1.7, "xdut.xcore.ei1[0]": 1.1}, {"xdut.xcore.ci_p": 1.8, "xdut.xcore.ei1[0]": 1.2}]
-    extracted = [{"xdut.xcore.ci_p": 1.7, "xdut.xcore.emitter_": 1.1}, {"xdut.xcore.ci_p": 1.8, "xdut.xcore.emitter_": 1.3}]
-    lines = seed.seed_file(schematic, extracted)
-    assert lines[:2] == [".param seed_state=0", ".if (core_wires == 1)"]
-    assert lines[2] == ".nodeset v(xdut.xcore.ci_p)={seed_state==0 ? 1.7 : (1.8)}"
-    assert lines[3] == ".nodeset v(xdut.xcore.ei1[0])={seed_state==0 ? 1.1 : (1.2)}"
-    assert lines[4] == ".else"
-    assert lines[6] == ".nodeset v(xdut.xcore.emitter_)={seed_state==0 ? 1.1 : (1.3)}"
-    assert lines[-1] == ".endif"
-    assert seed.seed_file(schematic)[-2:] == [".nodeset v(xdut.xcore.ei1[0])={seed_state==0 ? 1.1 : (1.2)}", ".endif"]
+def test_nodes_inside_the_core_keep_one_value():
+    states = [{"xdut.xcore.ci_p": 1.7, "xdut.xcore.ei1[0]": 1.1, "xdut.xcore.xq1.b": 2.4},
+              {"xdut.xcore.ci_p": 1.8, "xdut.xcore.ei1[0]": 1.2, "xdut.xcore.xq1.b": 2.5}]
+    lines = seed.nodeset_lines(states)
+    assert lines[0] == ".nodeset v(xdut.xcore.ci_p)={seed_state==0 ? 1.7 : (1.8)}"
+    assert lines[1] == ".nodeset v(xdut.xcore.ei1[0])=1.1"
+    assert lines[2] == ".nodeset v(xdut.xcore.xq1.b)=2.4"
+    block = seed.nodeset_lines([{"xcore.ei1[0]": 1.1}, {"xcore.ei1[0]": 1.3}], core="xcore.")
+    assert block == [".nodeset v(xcore.ei1[0])=1.1"]
