@@ -114,10 +114,16 @@ proc strap {u y_from y_to} {
     return [expr {abs($y_to - $y_from)}]
 }
 
-# One npn13G2 unit with its own emitter resistor; a dummy has every terminal on gnd.
+# One npn13G2 unit with its own emitter resistor. A row end keeps an empty tile
+# with its gnd bus tap and no transistor, because a dummy HBT with no current
+# stalls the self-heating model in every operating point of the extracted core.
 # A row with dir -1 is upside down, its collectors below and its resistors above.
 proc unit {u0 y0 dir kind collector base emitter resistor group} {
     global npn_cell resistor_x resistor_drop base_x slot_top slot_bottom slot_emitter
+    if {$kind eq "dummy"} {
+        tap_bus $collector [expr {$y0 + $dir * $slot_top($collector)}] [expr {$u0 - $dir * 0.7}]
+        return
+    }
     place $npn_cell [x_of $u0] $y0 [expr {$dir > 0 ? 0 : "v"}]
 
     # Collector to its bus, off centre so that the facing row's straps pass alongside
@@ -126,12 +132,6 @@ proc unit {u0 y0 dir kind collector base emitter resistor group} {
     rect via1 [expr {$uc - 0.2}] [expr {$y0 + $dir * 1.01}] [expr {$uc + 0.2}] [expr {$y0 + $dir * 1.25}]
     set collector_length [strap $uc [expr {$y0 + $dir * 1.01}] $collector_y]
     tap_bus $collector $collector_y $uc
-    if {$kind eq "dummy"} {
-        rect metal1 [expr {$u0 - 0.925}] [expr {$y0 - $dir * 1.26}] [expr {$u0 - 0.625}] [expr {$y0 + $dir * 1.25}]
-        rect metal2 [expr {$u0 + 0.5}] [expr {$y0 + $dir * 0.5}] [expr {$u0 + 0.9}] [expr {$y0 + $dir * 4.3}]
-        rect metal2 [expr {$uc - 0.2}] [expr {$y0 + $dir * 3.9}] [expr {$u0 + 0.9}] [expr {$y0 + $dir * 4.3}]
-        return
-    }
     record "$group collector" [list $collector $uc $collector_y $collector_length]
 
     # Base to its bus, from the left half of the base contact
