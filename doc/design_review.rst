@@ -67,9 +67,11 @@ testbench). A later review of the plan added case 14.
      - high
      - Quad units are Nx = 1 and no Nx of 2 or 4 is used in the interpolator
        (it uses 1, 8 and 10), so four units stay four devices.
-     - Holds in the schematic. The unit count in the extracted netlist is read
-       once the layout exists; the layout is not built yet and is listed in
-       ``signoff/pending``.
+     - Read once in the extracted netlist (``signoff extract
+       signoff/interpolator.toml interpolator``): each quad transistor is four
+       separate nx = 1 devices, each emitter on its own net through its own
+       rsil (``doc/layout.rst``). Locked row ``phase_error_mismatch`` runs on
+       the extracted core.
    * - 6
      - The mismatch budget used 1σ where the row needs every one of 20
        samples.
@@ -139,8 +141,10 @@ testbench). A later review of the plan added case 14.
      - ``model`` (characterisation and comparison) and ``power`` take the
        extracted interpolator, as ``sparam``, ``noise``, ``function`` and
        ``stability`` do.
-     - Not built yet. The rule stands in the layout and model entries of
-       ``signoff/pending``.
+     - ``sparam``, ``noise``, ``function``, ``stability``, ``power``,
+       ``drift``, ``quadrature`` and ``vga_law`` now simulate the extracted
+       core (``signoff/rubiqa.toml``). The model is not built yet, and its
+       entry in ``signoff/pending`` keeps the rule.
 
 Review of the first cut
 -----------------------

@@ -217,3 +217,19 @@ and −6.9 dB at slow_cold. The layout was also reworked against this loss
 (resistors under their transistors, one input-pair row, gnd tracks between
 the differential tracks), which brought the one-state probe from −22.7 dB to
 −9.3 dB before the match was changed.
+
+Dummy transistors stalling the operating point
+----------------------------------------------
+
+The first layout closed every row with a dummy npn13G2 on each end, 32 in
+all, with every terminal on gnd. With the extracted core every operating
+point then needed gmin stepping, and a typical ``sparam`` run took about ten
+minutes instead of half a minute. Each singular-matrix warning named one of
+the dummies: an HBT with no collector current stalls the kit's self-heating
+model, as the other kit notes warn. Seeding the extracted core's own nodes did
+not help while the dummies were there, and its larger seed file slowed every
+``reset``. The row ends now keep an empty tile with the gnd bus tap and no
+transistor. A typical ``sparam`` run with the extracted core takes 31 s again.
+Dummies that carry a trickle current (diode-connected from a shared feed of
+about 1 µA each) would restore the row-end matching and are listed in
+``signoff/pending``.

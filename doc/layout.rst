@@ -25,8 +25,10 @@ with the summing load between the two output channels. The picture
      - One row, ABBA repeated, above the tail.
    * - Tail (20 units) and reference
      - Three rows of seven, with the reference unit at the centre.
-   * - Dummies
-     - One at each end of every row, 32 in all, with every terminal on gnd.
+   * - Row ends
+     - An empty tile at each end of every row, with the gnd bus tap and no
+       transistor. Dummy HBTs with no current stalled every operating point
+       (``doc/failures.rst``).
    * - Bypass capacitors
      - Beside each quad.
 
@@ -45,9 +47,10 @@ interpolator``, ``build/extracted/interpolator.spice``) was read once for the
 quad units. QI1 to QI4 and QQ1 to QQ4 come back as four separate nx = 1
 devices each, every emitter on its own net through its own rsil to ci_p, ci_n,
 cq_p or cq_n, so each unit keeps its own mismatch draw. The extraction holds
-138 npn13G2 (106 active and 32 dummies) and 108 rsil.
+106 npn13G2 and 108 rsil.
 
-Extracted wiring capacitance on the core's nets, in fF:
+Extracted wiring capacitance on the core's nets, in fF, to ground and to the
+other nets (the Q core's nets are the same):
 
 .. list-table::
    :header-rows: 1
@@ -63,13 +66,13 @@ Extracted wiring capacitance on the core's nets, in fF:
      - tail_i
    * - 14.8
      - 15.6
-     - 32.8
-     - 32.3
+     - 32.6
+     - 32.1
      - 35.1
      - 28.5
-     - 61.3
+     - 61.4
      - 28.4
-     - 38.1
+     - 38.0
 
 Route inductance
 ----------------
