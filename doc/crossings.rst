@@ -40,8 +40,16 @@ The commands were ``signoff sim benches/crossings.toml sparam quadrature
 vga_law -j 4 --out build/signoff/crossings`` and ``signoff sim
 benches/crossings.toml function --corner slow_cold_high,fast_hot_low -j 2
 --out build/signoff/crossings_function``. The ``function`` testbench, the
-longest, was run at the two supply crossings only, where the highest and lowest
-HBT VCE are expected.
+longest, was started at the two supply crossings only, where the highest and
+lowest HBT VCE are expected. Both runs stopped at the 30-minute time-out,
+because the core still had zero-current dummy transistors that stalled every
+operating point (``doc/failures.rst``), so the crossings have no ``function``
+or VCE figure yet. That stays open in ``signoff/pending``
+(``crossing_function``).
+
+The figures below were taken with the layout before its row-end dummy
+transistors were removed. The dummies carried no current and changed the
+extracted wiring little, but these runs were not repeated on the final layout.
 
 .. list-table:: Chain and block figures at the crossings (extracted core)
    :header-rows: 1
@@ -86,9 +94,8 @@ HBT VCE are expected.
      - 0.37
      - 0.26
      - 0.34
-   FUNCTION_ROWS
 
-Every block works at every crossing. The mean gain misses the specification's
+Every block that was run works at every crossing. The mean gain misses the specification's
 −10 dB with slow devices and fast passives at 85 °C and the low supply, by
 0.66 dB, because the slow HBTs lower the VGA's gain while the fast capacitors
 detune the series match that was centred at typical. This case is kept open in
