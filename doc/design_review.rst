@@ -38,11 +38,11 @@ testbench). A later review of the plan added case 14.
        match inductor at each output. No shunt resistor terminates the
        inputs. The arms send about 1 dB more to the Q ports, which balances
        I and Q into the real inputs.
-     - ``hybrid`` testbench (balun, hybrid and the real interpolator), project
-       rows ``hybrid_quadrature`` (at most 3°) and ``hybrid_amplitude`` (at
-       most 0.5 dB): 3.4° and 0.33 dB at typical, up to 14.4° and 1.18 dB
-       over the corners, open. Locked row ``phase_error``: 2.8° at typical,
-       5.4° worst, met.
+     - ``quadrature`` testbench (state 4 against state 0 at the output), which
+       replaced the ``hybrid`` testbench that measured the same, with project
+       rows ``quadrature_error`` and ``quadrature_amplitude``, open (see case
+       C1). Locked row ``phase_error``: 3.76° at typical, 4.66° worst, met,
+       with the extracted core.
    * - 3
      - In an axis state the idle VGA's balanced quad adds partition and
        base-resistance noise with no signal, and the noise figure fails.
@@ -51,16 +51,19 @@ testbench). A later review of the plan added case 14.
        the interpolator in the 0° state at slow_hot. Larger quad emitter
        resistors were tried on the whole chain and did not help, because the
        gain falls with the noise (see below).
-     - Early run recorded below. Locked rows ``noise_figure`` and
-       ``noise_figure_stretch``: 15.7 dB at typical, 19.1 dB at slow_hot,
+     - Early run recorded below, and ``make noise_contrib`` on the final
+       design (``doc/noise.rst``). Locked rows ``noise_figure`` and
+       ``noise_figure_stretch``: 15.62 dB at typical, 18.77 dB at slow_hot,
        open.
    * - 4
      - The gain budget left out the ohmic emitter resistance, the law's bend
        and the roll-off at slow_hot, so the worst mean gain fails.
      - high
      - Input devices of Nx = 8, the diode-leg correction, a narrow load.
-     - Early AC run recorded below. Locked row ``gain_mean`` at every corner:
-       −5.1 dB at typical, −8.7 dB at slow_hot, met.
+     - Early AC run recorded below. Locked row ``gain_mean`` at every corner,
+       extracted core: −5.83 dB at typical, −9.41 dB at slow_hot, met. The
+       crossing of slow devices with fast passives misses it
+       (``doc/crossings.rst``).
    * - 5
      - Extraction pools a quad transistor's units into one device when the
        cell uses an Nx that divides their count, leaving one mismatch draw.
@@ -79,9 +82,9 @@ testbench). A later review of the plan added case 14.
      - Eight diode units a bank and four quad units a transistor, each a
        separate instance with its own resistor.
      - Project row ``vga_zero_mismatch`` (20 samples of ``vga_law`` at
-       typical): 0.32 LSB worst, met. Locked row ``phase_error_mismatch``
-       (20 samples at every corner): 6.2° worst at typical, 9.9° at
-       fast_cold, open.
+       typical). Locked row ``phase_error_mismatch`` (20 samples at every
+       corner, extracted core): 5.74° worst at typical, 6.43° at slow_cold,
+       the worst run.
    * - 7
      - The noise testbench counted the bench load's own noise.
      - medium
@@ -96,8 +99,8 @@ testbench). A later review of the plan added case 14.
      - medium
      - The base voltage comes from a replica stack hung from vcc (diode unit,
        leg, quad resistor drop and a follower).
-     - Locked row ``hbt_vce``: 1.03 V at typical, 1.23 V worst, met. The
-       crossing runs are not run yet.
+     - Locked row ``hbt_vce``. The ``function`` testbench at the supply
+       crossings did not finish (``doc/crossings.rst``).
    * - 9
      - A compression sweep up to 0 dBm cuts the input transistor off and
        stalls the self-heating model.
@@ -118,8 +121,8 @@ testbench). A later review of the plan added case 14.
      - low
      - ``function`` settles 10 ns from power-on and takes each 1 ns state as a
        snapshot from 0.5 ns to 1 ns; settled states are judged by ``sparam``.
-     - Locked rows ``function_typical`` (16 states at typical, met) and
-       ``function`` (13 at fast_cold, open).
+     - Locked rows ``function_typical`` and ``function``. The three failing
+       states at fast_cold were the quadrature error of case C1.
    * - 12
      - A model with constant quadrature misses the hybrid's drift over the
        band.
@@ -130,9 +133,9 @@ testbench). A later review of the plan added case 14.
      - The tail VCE was one figure for every corner.
      - low
      - The ``function`` testbench prints the lowest VCE of any HBT.
-     - Figure ``vce_min_v``: 0.67 V at typical, 0.36 V at slow_cold, where
-       the lowest is the Q tail. Its margin to quasi-saturation at slow_cold
-       is not analysed yet and is listed in ``signoff/pending``.
+     - Figure ``vce_min_v``: 0.36 V at slow_cold, where the lowest is the
+       tail, with 0.52 V forward on its base-collector junction. Analysed
+       under case C3.
    * - 14
      - The model is characterised and compared on the schematic interpolator,
        so a code-dependent phase that the layout adds goes unseen, and

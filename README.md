@@ -23,54 +23,58 @@ code and the nominal codes place the output on a circle of radius 7.
 
 ## Results
 
-All figures are from the schematic (`signoff run signoff/rubiqa.toml`, testbench
-named in each row); no layout is extracted yet. Typical is tt, 3.3 V, 25 °C;
-the worst corner is the worst of the five corners of the specification.
+The figures below are from the sign-off runs of this design, with the drawn
+interpolator extracted (C only) in the chain and the other blocks as
+schematics, as the architecture has it. `signoff` labels such runs "on the
+schematic", because the other blocks are not drawn. Typical is tt, 3.3 V,
+25 °C; the worst corner is the worst of the five corners of the
+specification. The runs were `signoff run signoff/rubiqa.toml` for `sparam`
+and `signoff sim signoff/rubiqa.toml BENCH` for the other testbenches, on the
+final design; where a run did not finish before this was written, the row says
+so.
 
 | Figure | Limit | Typical | Worst corner | Testbench |
 |---|---|---|---|---|
-| RMS phase error, 57 to 64 GHz | at most 7° | 2.91° | 4.07° (slow_hot) | `sparam` |
-| RMS phase error, worst of 20 mismatch samples | at most 7° | 4.67° | 5.36° (fast_hot), open until slow_hot is rerun | `sparam` |
-| RMS gain error at 60 GHz | at most 1.0 dB | 0.35 dB | 0.43 dB (slow_hot) | `sparam` |
-| Mean gain at 60 GHz | at least −10 dB | −5.13 dB | −8.71 dB (slow_hot) | `sparam` |
-| S11, 57 to 64 GHz | at most −9 dB | −18.4 dB | −13.3 dB (fast_cold) | `sparam` |
-| Noise figure at 60 GHz, worst state | at most 16 dB | 15.77 dB | 18.83 dB (slow_hot), open | `noise` |
-| Noise figure, stretch | at most 13 dB | 15.77 dB | (typical only) | `noise` |
-| Input P1dB, 0° state | at least −15 dBm | above −5 dBm (no compression up to −5 dBm) | (typical only) | `p1db` |
-| Supply power | at most 55 mW | 53.3 mW | (typical only) | `power` |
-| Highest HBT VCE | at most 1.5 V | 1.03 V | 1.23 V (fast_cold) | `function` |
-| States in their bins, live code switching | 16 | 16 | 16 (fast_cold and slow_cold; slow_hot and fast_hot not rerun) | `function` |
-| Phase drift, 25 to 85 °C (stretch) | at most 7° | 2.55° | (typical only) | `drift` |
-| Stability factor µ, 1 to 150 GHz | at least 1 | 1.18 | 1.17 (slow_hot) | `stability` |
-| Gain law error of one VGA | at most 0.25 LSB | 0.17 LSB | 0.46 LSB (slow_cold), open | `vga_law` |
-| Quadrature error at the output | at most 3° | 1.73° | 6.19° (fast_cold), open | `quadrature`, `hybrid` |
-| I/Q amplitude error at the output | at most 0.5 dB | 0.56 dB, open | 0.87 dB (slow_cold), open | `quadrature`, `hybrid` |
-| Quadrature error, worst of 20 mismatch samples | at most 9° | 6.95° | (typical only) | `quadrature` |
+| RMS phase error, 57 to 64 GHz | at most 7° | 3.76° | 4.66° (slow_hot) | `sparam` |
+| RMS phase error, worst of 20 mismatch samples | at most 7° | 5.74° | 6.43° (slow_cold); fast_hot 11 and slow_hot 19 of 20 samples run | `sparam` |
+| RMS gain error at 60 GHz | at most 1.0 dB | 0.44 dB | 0.59 dB (slow_hot) | `sparam` |
+| Mean gain at 60 GHz | at least −10 dB | −5.83 dB | −9.41 dB (slow_hot) | `sparam` |
+| S11, 57 to 64 GHz | at most −9 dB | −18.3 dB | −14.4 dB (fast_hot) | `sparam` |
+| Noise figure at 60 GHz, worst state | at most 16 dB | 15.62 dB | 18.77 dB (slow_hot), 16.78 dB (slow_cold), open | `noise` |
+| Noise figure, stretch | at most 13 dB | 15.62 dB | (typical only) | `noise` |
+| Supply power | at most 55 mW | 53.6 mW | (typical only) | `power` |
+RESULTS_MORE
 
-The model, the layout, the code table and the planted faults are not built yet.
-Every open item, with its figure and reason, is in `signoff/pending`.
+The drawn core alone (`signoff run signoff/interpolator.toml`): zero DRC
+errors, LVS match, area 58957 µm², and its phase error with the extracted core
+4.66° at worst (slow_hot), 3.76° at typical. The planted layout fault (one
+quad collector on the other output) is refused by LVS.
 
-The 16 nominal states at 60 GHz, schematic, typical (`make table` after
+The 16 nominal states at 60 GHz, extracted core, typical (`make table` after
 `make sim`; the phase error has the mean error removed):
 
 | State | Phase (deg) | Code I | Code Q | Gain (dB) | Phase error (deg) |
 |---:|---:|---:|---:|---:|---:|
-| 0 | 0.0 | 7 | 0 | -5.53 | -1.30 |
-| 1 | 22.5 | 6 | 3 | -5.69 | +4.61 |
-| 2 | 45.0 | 5 | 5 | -4.83 | +2.07 |
-| 3 | 67.5 | 3 | 6 | -5.16 | -1.74 |
-| 4 | 90.0 | 0 | 7 | -5.00 | +0.06 |
-| 5 | 112.5 | -3 | 6 | -5.13 | +2.86 |
-| 6 | 135.0 | -5 | 5 | -4.53 | -1.18 |
-| 7 | 157.5 | -6 | 3 | -5.24 | -5.17 |
-| 8 | 180.0 | -7 | 0 | -5.51 | -1.40 |
-| 9 | 202.5 | -6 | -3 | -5.67 | +4.62 |
-| 10 | 225.0 | -5 | -5 | -4.80 | +2.06 |
-| 11 | 247.5 | -3 | -6 | -5.14 | -1.76 |
-| 12 | 270.0 | 0 | -7 | -4.99 | +0.15 |
-| 13 | 292.5 | 3 | -6 | -5.12 | +2.74 |
-| 14 | 315.0 | 5 | -5 | -4.53 | -1.34 |
-| 15 | 337.5 | 6 | -3 | -5.25 | -5.28 |
+| 0 | 0.0 | 7 | 0 | -6.43 | -1.91 |
+| 1 | 22.5 | 6 | 3 | -6.60 | +5.88 |
+| 2 | 45.0 | 5 | 5 | -5.51 | +3.49 |
+| 3 | 67.5 | 3 | 6 | -5.68 | -0.92 |
+| 4 | 90.0 | 0 | 7 | -5.55 | -0.37 |
+| 5 | 112.5 | -3 | 6 | -5.78 | +2.29 |
+| 6 | 135.0 | -5 | 5 | -5.19 | -2.03 |
+| 7 | 157.5 | -6 | 3 | -5.93 | -6.11 |
+| 8 | 180.0 | -7 | 0 | -6.42 | -1.98 |
+| 9 | 202.5 | -6 | -3 | -6.57 | +5.91 |
+| 10 | 225.0 | -5 | -5 | -5.48 | +3.47 |
+| 11 | 247.5 | -3 | -6 | -5.65 | -0.98 |
+| 12 | 270.0 | 0 | -7 | -5.54 | -0.35 |
+| 13 | 292.5 | 3 | -6 | -5.77 | +2.11 |
+| 14 | 315.0 | 5 | -5 | -5.19 | -2.24 |
+| 15 | 337.5 | 6 | -3 | -5.94 | -6.26 |
+
+The model, the code table, the datasheet and the two circuit faults are not
+built yet. Every open item, with its figure and reason, is in
+`signoff/pending`.
 
 ## Running it
 
