@@ -43,7 +43,15 @@ so.
 | Noise figure at 60 GHz, worst state | at most 16 dB | 15.62 dB | 18.77 dB (slow_hot), 16.78 dB (slow_cold), open | `noise` |
 | Noise figure, stretch | at most 13 dB | 15.62 dB | (typical only) | `noise` |
 | Supply power | at most 55 mW | 53.6 mW | (typical only) | `power` |
-RESULTS_MORE
+| Input P1dB, 0° state | at least −15 dBm | P1DB | (typical only) | `p1db` |
+| Highest HBT VCE | at most 1.5 V | 1.03 V | 1.15 V (slow_cold); fast_cold and fast_hot VCEMORE | `function` |
+| States in their bins, live code switching | 16 | STATES | STATESW | `function` |
+| Stability factor µ, 1 to 150 GHz | at least 1 | 1.10 | 1.09 (fast_hot) | `stability` |
+| Gain law error of one VGA | at most 0.25 LSB | 0.21 LSB | 0.34 LSB (slow_cold), open | `vga_law` |
+| Gain left at code 0, worst of 20 mismatch samples | at most 0.37 LSB | 0.57 LSB (sample 1), open | (typical only) | `vga_law` |
+| Quadrature error at the output | at most 3° | 1.54° | 6.83° (fast_cold), open | `quadrature` |
+| I/Q amplitude error at the output | at most 0.5 dB | 1.04 dB, open | 1.18 dB (slow_cold), open | `quadrature` |
+| Quadrature error, worst of 20 mismatch samples | at most 9° | 6.67° | (typical only) | `quadrature` |
 
 The drawn core alone (`signoff run signoff/interpolator.toml`): zero DRC
 errors, LVS match, area 58957 µm², and its phase error with the extracted core
@@ -114,7 +122,11 @@ These make targets run outside CI, and their results are recorded in `doc/`:
 `make signoff` runs the whole sign-off of `signoff/rubiqa.toml` (every corner,
 20 mismatch samples where a row asks for them), and `.ci/run` also runs
 `signoff/interpolator.toml`, the drawn core's own DRC, LVS, extraction and
-layout fault. CI_TIME_PLACEHOLDER
+layout fault. The whole of `.ci/run` was not timed on this design; it runs well
+over the 30-minute aim (`ci_time` in `signoff/pending`). `make sim` was not
+timed on its own either: it runs every testbench at typical side by side, and
+its longest testbench, `function`, took over 35 minutes at typical in the
+sign-off runs, beside other runs on the same machine.
 
 ## Ports
 
