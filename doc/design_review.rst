@@ -26,9 +26,9 @@ testbench). A later review of the plan added case 14.
        swept for the straightest 60 GHz gain against code, and small quad
        emitter resistors (12.5 Ω a unit).
      - ``vga_law`` testbench, project row ``vga_law_error`` (at most
-       0.25 LSB): 0.17 LSB at typical, 0.46 and 0.35 LSB at slow_cold and
-       slow_hot, open. Locked rows ``gain_error`` (0.30 dB typical, 0.66 dB
-       worst) and ``gain_mean`` (−5.1 dB typical, −8.7 dB worst) are met.
+       0.25 LSB), extracted core: 0.21 LSB at typical, 0.34 LSB at
+       slow_cold, open. Locked rows ``gain_error`` (0.44 dB typical, 0.59 dB
+       worst) and ``gain_mean`` (−5.83 dB typical, −9.41 dB worst) are met.
    * - 2
      - The hybrid's outputs see the transistor VGA input, not 100 Ω, and the
        quadrature moves to 95 to 98°.
