@@ -45,7 +45,7 @@ so.
 | Supply power | at most 55 mW | 53.6 mW | (typical only) | `power` |
 | Input P1dB, 0° state | at least −15 dBm | between −6.25 and −5 dBm (0.78 dB of compression at −6.25 dBm, 1.14 dB at −5 dBm; the halving had not finished when this was written) | (typical only) | `p1db` |
 | Highest HBT VCE | at most 1.5 V | 1.03 V | 1.15 V (slow_cold); the fast corners had not finished when this was written | `function` |
-| States in their bins, live code switching | 16 | 16 | 16 at slow_cold; the runs at slow_hot, fast_cold and fast_hot had not finished when this was written | `function` |
+| States in their bins, live code switching | 16 | 16 | 16 at slow_cold and slow_hot; the runs at fast_cold and fast_hot had not finished when this was written | `function` |
 | Stability factor µ, 1 to 150 GHz | at least 1 | 1.10 | 1.09 (fast_hot) | `stability` |
 | Gain law error of one VGA | at most 0.25 LSB | 0.21 LSB | 0.34 LSB (slow_cold), open | `vga_law` |
 | Gain left at code 0, worst of 20 mismatch samples | at most 0.37 LSB | 0.57 LSB (sample 1), open | (typical only) | `vga_law` |
