@@ -12,7 +12,7 @@ C {opin.sym} -200 -140 0 0 {name=p5 lab=q_p}
 C {opin.sym} -200 -100 0 0 {name=p6 lab=q_n}
 C {ipin.sym} -200 -60 0 0 {name=p7 lab=vbias}
 C {iopin.sym} -200 -20 0 0 {name=p8 lab=gnd}
-T {branch-line hybrids, 19.5 ohm ports near the 20 ohm matched VGA input. The arms send about 1 dB more to the through ports, which balances I and Q into the real VGA inputs} -40 -420 0 0 0.2 0.2 {}
+T {branch-line hybrids, 19.5 ohm ports near the 20 ohm matched VGA input. The arms send about 1 dB more to the through ports (Q). With the shorter match that leaves Q about 1 dB stronger at the output} -40 -420 0 0 0.2 0.2 {}
 T {through ports feed Q, coupled ports feed I} -40 -400 0 0 0.2 0.2 {}
 C {ind_q13.sym} 0 -300 0 0 {name=L1 l=39.0p spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=p9 sig_type=std_logic lab=in_p}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 960 -70 0 0 {name=p44 sig_type=std_logic lab=gnd}
 T {node shunts, output ones carry 24 fF of the match. Input, isolated and shunt-arm values are set for the least quadrature error over the five corners} 440 -420 0 0 0.2 0.2 {}
 T {isolated-port loads, 19.5 ohm in rppd. The quadrature follows this load at about 1 deg an ohm, and rsil would move it by -26 % at fast_cold and +35 % at slow_hot} 920 -420 0 0 0.2 0.2 {}
 T {AC coupling, 1 pF} -40 20 0 0 0.2 0.2 {}
-T {series match into the VGA input with its drawn wiring, 183 pH for I and 172 pH for Q. The extracted core puts about 15 fF on each base net, which lowers the input resistance, so the match is shorter than on the schematic. Both scale together, because any difference between them moves the quadrature about 6 deg per 10 pH} -40 180 0 0 0.2 0.2 {}
+T {series match into the VGA input with its drawn wiring, 183 pH for I and 172 pH for Q. The extracted core puts about 15 fF on each base net, which lowers the input resistance, so the match is shorter than the first 249 pH. Both scale together, because any difference between them moves the quadrature about 6 deg per 10 pH} -40 180 0 0 0.2 0.2 {}
 T {base bias feed, 5 kohm} 480 20 0 0 0.2 0.2 {}
 T {Fed ahead of the match inductor, where the port is near 20 ohm, so the} 480 40 0 0 0.2 0.2 {}
 T {feed resistors take under 0.1 dB of the signal.} 480 60 0 0 0.2 0.2 {}
