@@ -33,10 +33,19 @@ build/benches/codes_pwl.spice: scripts/codes.py scripts/rfmeas.py
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/codes.py --output $@
 
-# Seed Newton at the typical operating point of the current netlists
-build/benches/nodeset.spice: $(NETLISTS) scripts/seed.py spice/rubiqa.spice spice/inductor.spice spice/wires_schematic.spice benches/fixture.spice benches/block.spice
+# Extracted core, as the sign-off extracts it, for the seeds of its nodes
+build/extracted/interpolator.spice: build/layout/interpolator.gds signoff/interpolator.toml
+	signoff extract signoff/interpolator.toml interpolator --to build/extracted --out build/signoff/extract
+
+# Seed Newton at the operating point of every state at every corner, on both cores
+SEED_INPUTS := $(NETLISTS) build/extracted/interpolator.spice signoff/rubiqa.limits.toml scripts/seed.py \
+	spice/rubiqa.spice spice/inductor.spice spice/wires_schematic.spice spice/wires_extracted.spice \
+	benches/fixture.spice benches/block.spice benches/state.ctl benches/code.ctl
+
+build/benches/nodeset.spice: $(SEED_INPUTS)
 	@mkdir -p $(@D)
-	$(PYTHON) scripts/seed.py --output $@ --block-output build/benches/nodeset_block.spice
+	$(PYTHON) scripts/seed.py --limits signoff/rubiqa.limits.toml --extracted build/extracted/interpolator.spice \
+	  --output $@ --block-output build/benches/nodeset_block.spice --corner-control build/benches/seed_corner.ctl --jobs $(JOBS)
 
 # Every bench once at the typical corner, side by side, then the 16-state table
 sim: netlists benches

@@ -28,8 +28,9 @@ while k < 16
   let k = k + 1
 end
 
-* power-on, 10 ns of settling, then 16 states of 1 ns
-tran 1p 26n 0 1p
+* power-on, 10 ns of settling, then 16 states of 0.75 ns. The step is left to
+* the truncation error, which holds it near 0.4 ps while the tone is on.
+tran 1p 22n 0 10p
 wrdata function.txt v(out_p) v(out_n)
 .endc
 .end

@@ -14,10 +14,12 @@ set wr_singlescale
 set wr_vecnames
 let code_i = 7
 let code_q = 0
+.include $ROOT/build/benches/seed_corner.ctl
 
-* Rise from -30 dBm in 5 dB steps, never above -5 dBm, because an input
-* transistor driven into cut-off stalls the self-heating model. Past 1 dB
-* compression, halve the bracket until it is at most 0.5 dB wide.
+* The first level, -30 dBm, is the small-signal reference. Rise to -10 dBm and
+* then in 5 dB steps, never above -5 dBm, because an input transistor driven
+* into cut-off stalls the self-heating model. Past 1 dB compression, halve the
+* bracket until it is at most 0.5 dB wide.
 let level = -30
 let run = 0
 let first_gain = 0
@@ -29,15 +31,15 @@ while searching
   alterparam amplitude = $&amplitude
   reset
   .include $ROOT/benches/code.ctl
-  tran 1p 1.5n 0 1p
+  tran 1p 0.5n 0 10p
   set index = "$&run"
   wrdata p1db_{$index}.txt v(out_p) v(out_n)
 
-  * gain from the last 60 periods, only to steer the sweep
+  * gain from the last 18 periods, only to steer the sweep
   linearize v(out_p) v(out_n)
   let output = v(out_p) - v(out_n)
   let last = length(time) - 1
-  let first = last - 1000
+  let first = last - 300
   let window = output[first, last - 1]
   let clock = time[first, last - 1]
   let in_phase = mean(window * cos(2 * pi * 60e9 * clock))
@@ -66,7 +68,11 @@ while searching
     if level ge -5
       let searching = 0
     else
-      let level = level + 5
+      if level lt -10
+        let level = -10
+      else
+        let level = level + 5
+      end
     end
   end
   let run = run + 1

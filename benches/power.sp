@@ -10,9 +10,9 @@ rload out_p out_n 100
 .control
 set wr_singlescale
 set wr_vecnames
-let code_i = 7
-let code_q = 0
-.include $ROOT/benches/code.ctl
+let k = 0
+.include $ROOT/benches/seed.ctl
+.include $ROOT/benches/state.ctl
 tran 5p 5n
 wrdata power.txt i(vsupply) v(vcc)
 .endc

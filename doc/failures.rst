@@ -103,12 +103,25 @@ because each operating point restarts the junctions from their defaults and the
 seed was state 0's. At slow_hot and fast_hot with mismatch a sparam run took 5
 to 7 minutes, and some states failed outright: the HBT thermal network went to
 NaN in Newton, and ngspice's transient fallback stalled at zero collector
-current. The KLU solver was tried and rejected, because it aborts sp and
-.noise and refuses nodesets after a switch from SPARSE. The seed now holds the
-typical solution of all 16 states, chosen per state by the parameter seed_state
-with alterparam and reset, and a slow_hot sparam with 20 samples takes about
-4 minutes. One slow_hot sample and the vga_law run at fast_hot still fail to
-converge and are listed in ``signoff/pending``.
+current. The seed then held the typical solution of all 16 states, chosen per
+state by the parameter seed_state with alterparam and reset.
+
+With the extracted core this was not enough. A slow_hot sparam run took 7 to 10
+minutes, and in CI one slow_hot mismatch sample gave no figure after 30
+minutes. Every operating point at slow_cold, slow_hot and fast_hot printed
+"The temperature limiting function received NaN" and fell back to gmin
+stepping, about 15 s each. A seed solved at slow_hot on the schematic core did
+not help, nor did seeding the extracted emitter nodes. Seeding the self-heating
+node (t) of each extracted HBT as well removed the NaN and the gmin stepping.
+The extraction renames every device, so a seed from the schematic never
+reached those nodes. ``scripts/seed.py`` now solves the chain and the block
+testbench on the extracted core (from ``signoff extract``) and on the
+schematic core, at all five corners, from the typical solution. The nodesets
+are fixed values in ``.if`` blocks that ``seed_corner`` and ``seed_state``
+select, so that a node of the other core only draws a warning, and
+``seed_corner.ctl`` sets ``seed_corner`` from the run's supply and
+temperature. A slow_hot sparam run now takes 45 s instead of 402 s, with the
+same figures.
 
 Follower VCE over the limit
 ---------------------------
@@ -172,11 +185,14 @@ Compression sweep setting the CI time
 
 ``p1db`` took about 20 minutes of CI's 30 on one core, because the input does
 not compress by 1 dB below −5 dBm and every 1 dB level was a full transient.
-The sweep now rises in 5 dB steps from −30 dBm, never above −5 dBm, and once a
-level is past 1 dB compression it halves the bracket until it is at most 0.5 dB
-wide. At typical it runs six levels in 5.2 minutes and reads 0.79 dB of
-compression at −5 dBm (``signoff sim signoff/rubiqa.toml p1db --corner
-typical``).
+The sweep then rose in 5 dB steps from −30 dBm, never above −5 dBm, and once a
+level was past 1 dB compression it halved the bracket until it was at most
+0.5 dB wide. That still took 28 minutes with the extracted core, eight levels
+of 1.5 ns each. The gain of every level is settled within 0.03 dB 0.2 ns after
+the tone starts, so each level is now 0.5 ns long and measured from 0.2 to
+0.5 ns, and the sweep goes from the −30 dBm reference straight to −10 dBm. At
+typical it runs seven levels in 2.8 minutes and gives −5.38 dBm
+(``signoff sim signoff/rubiqa.toml p1db --corner typical``).
 
 Quadrature moving with mismatch and corner
 ------------------------------------------
@@ -233,3 +249,27 @@ transistor. A typical ``sparam`` run with the extracted core takes 31 s again.
 Dummies that carry a trickle current (diode-connected from a shared feed of
 about 1 µA each) would restore the row-end matching and are listed in
 ``signoff/pending``.
+
+Function testbench setting the CI time
+--------------------------------------
+
+The ``function`` transient (26 ns) took 36 minutes at typical and 47 at the
+slow corners with the extracted core. The truncation error holds the step near
+0.43 ps while the tone is on, so the 1 ps cap only slowed the 10 ns of
+power-on, and SPARSE 1.3 took about 10 ms an iteration to load and factor the
+3334 equations. Two cheaper integrations were tried on the first 2 ns of tone.
+With reltol 1e-3 the step grew to 1.2 ps, but gear's damping then took 3.6 dB
+off the output and moved its phase by 32°. With trtol 20 the output was 0.5 dB
+low and 6° late. Neither was kept.
+
+The KLU solver cut the factor time from 98 s to 13 s on the same run and gave
+the same waveform. It had been rejected earlier because it aborted sp and
+.noise. The cause was one seed: KLU refuses a ``.nodeset`` on a node that
+touches only kit resistors (the bias cell's ``quad`` node between two rsil
+bars), since their model leaves no diagonal element there, and the run then
+stops with "out of memory". ``scripts/seed.py`` now leaves such nodes out, and
+every bench runs with KLU. The step cap is 10 ps, so power-on takes about 1000
+steps, and each state lasts 0.75 ns, measured from 0.55 ns after its code
+edge. The states settle within about 1° 0.65 ns after an edge at slow_hot,
+the slowest corner. ``function`` now takes about 9 minutes at typical.
+

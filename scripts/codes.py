@@ -7,6 +7,11 @@ from rfmeas import NOMINAL_CODES
 
 PINS = ("i_sign", "i_mag2", "i_mag1", "i_mag0", "q_sign", "q_mag2", "q_mag1", "q_mag0")
 
+# Function testbench timing: power-on settling, then 16 states
+START_S = 10e-9
+STEP_S = 0.75e-9
+SETTLE_S = 0.55e-9
+
 
 def sign_magnitude(code):
     """Sign bit (1 for negative) and three magnitude bits, MSB first."""
@@ -41,8 +46,8 @@ def pwl_sources(start, step, edge, ramp):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--start", type=float, default=10e-9, help="time of state 0 (s)")
-    parser.add_argument("--step", type=float, default=1e-9, help="time a state (s)")
+    parser.add_argument("--start", type=float, default=START_S, help="time of state 0 (s)")
+    parser.add_argument("--step", type=float, default=STEP_S, help="time a state (s)")
     parser.add_argument("--edge", type=float, default=50e-12, help="edge time (s)")
     parser.add_argument("--ramp", type=float, default=1e-9, help="supply ramp (s)")
     parser.add_argument("--output", required=True)

@@ -87,6 +87,66 @@ def hbt_terminals(text):
     return found
 
 
+# Nodes of the primitive elements, by their first letter
+PRIMITIVE_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2, "f": 2, "h": 2, "e": 4, "g": 4,
+                   "q": 3, "m": 4}
+
+
+def net_devices(text):
+    """Each node of the flattened deck, with the models (or element letters) of the leaves on it.
+
+    An instance of a subcircuit that the deck does not define, such as a kit
+    device, is a leaf.
+    """
+    subcircuits, top = parse(text)
+    primitives = {None: []}
+    current = None
+    in_control = False
+    for line in logical_lines(text):
+        word = line.split()[0]
+        if word == ".control":
+            in_control = True
+        elif word == ".endc":
+            in_control = False
+        elif in_control:
+            continue
+        elif word == ".subckt":
+            current = [token for token in line.split()[1:] if "=" not in token][0]
+            primitives[current] = []
+        elif word == ".ends":
+            current = None
+        elif word[0] in PRIMITIVE_NODES:
+            tokens = line.split()
+            count = PRIMITIVE_NODES[word[0]]
+            if len(tokens) <= count:
+                raise NetlistError(f"element {tokens[0]} has fewer than {count} nodes")
+            primitives.setdefault(current, []).append((word[0], tokens[1:count + 1]))
+    found = {}
+
+    def add(node, model):
+        found.setdefault(node, set()).add(model)
+
+    def walk(name, prefix, mapping):
+        def full(node):
+            return node if node == "0" else mapping.get(node, prefix + node)
+        for letter, nodes in primitives.get(name, []):
+            for node in nodes:
+                add(full(node), letter)
+        for tokens in (subcircuits[name][1] if name else top):
+            nodes, model = _split_instance(tokens)
+            if model in subcircuits:
+                ports, _ = subcircuits[model]
+                if len(ports) != len(nodes):
+                    raise NetlistError(f"{prefix + tokens[0]}: {len(nodes)} nodes for {len(ports)} ports of {model}")
+                walk(model, prefix + tokens[0] + ".", dict(zip(ports, map(full, nodes))))
+            else:
+                for node in nodes:
+                    add(full(node), model)
+
+    walk(None, "", {})
+    return found
+
+
 def read_operating_point(text):
     """Node voltages from ngspice's 'print all' of an operating point."""
     values = {}

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+import codes
 import netlist
 import rfmeas
 
@@ -148,7 +149,7 @@ def vga_law(folder):
     }
 
 
-def function(folder, start=10e-9, step=1e-9, settle=0.5e-9):
+def function(folder, start=codes.START_S, step=codes.STEP_S, settle=codes.SETTLE_S):
     path = Path(folder) / "function.txt"
     columns = read_wrdata(path)
     time = _column(columns, "time", path).real
@@ -183,7 +184,7 @@ def collector_emitter(folder):
     return {"vce_max_v": float(highest), "vce_min_v": float(lowest), "hbt_count": len(terminals)}
 
 
-def p1db(folder, source_ohm=50.0, window=(0.5e-9, 1.5e-9)):
+def p1db(folder, source_ohm=50.0, window=(0.2e-9, 0.5e-9)):
     """Input 1 dB compression from the levels that the sweep reached, each from its own waveform."""
     folder = Path(folder)
     path = folder / "p1db_levels.txt"

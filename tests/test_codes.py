@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import pytest
 
 import codes
@@ -37,3 +40,11 @@ def test_control_table_matches_the_python_table():
             name, values = line.split()[1], line.split("values")[1]
             rows[name] = [int(value.strip("()")) for value in values.split()]
     assert list(zip(rows["table_i"], rows["table_q"])) == [tuple(code) for code in codes.NOMINAL_CODES]
+
+
+def test_function_deck_runs_to_the_last_state():
+    deck = (Path(__file__).parents[1] / "benches" / "function.sp").read_text()
+    stop = re.search(r"^tran \S+ (\S+)n", deck, re.M)
+    assert stop, "the function deck has no transient"
+    assert float(stop.group(1)) * 1e-9 == pytest.approx(codes.START_S + 16 * codes.STEP_S)
+    assert codes.SETTLE_S < codes.STEP_S

@@ -47,3 +47,13 @@ def test_port_count_mismatch_fails():
     deck = ".subckt cell a b\nxq a b 0 0 npn13G2\n.ends\nx1 n1 cell\n"
     with pytest.raises(netlist.NetlistError):
         netlist.hbt_terminals(deck)
+
+
+def test_net_devices_list_the_leaves_on_each_node():
+    found = netlist.net_devices((CASES / "two_level.spice").read_text())
+    assert found["xdut.tail"] == {"npn13g2", "r"}
+    assert found["out"] == {"npn13g2", "r"}
+    assert found["vcc"] == {"v", "r", "npn13g2"}
+    assert "a" not in found
+    with pytest.raises(netlist.NetlistError):
+        netlist.net_devices("title\nr1 a\n.end\n")

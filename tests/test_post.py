@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import codes
 import post
 import rfmeas
 
@@ -149,8 +150,9 @@ def test_vga_law_from_files(tmp_path):
 
 
 def test_function_counts_states_and_reads_vce(tmp_path):
-    time = np.arange(0, 26e-9, 0.5e-12)
-    state = np.clip(np.floor((time - 10e-9) / 1e-9), 0, 15)
+    stop = codes.START_S + 16 * codes.STEP_S
+    time = np.arange(0, stop, 0.5e-12)
+    state = np.clip(np.floor((time - codes.START_S) / codes.STEP_S), 0, 15)
     phase = np.radians(22.5 * state)
     phase[(state == 6)] += np.radians(15.0)
     output = 0.05 * np.cos(2 * np.pi * 60e9 * time + phase)
