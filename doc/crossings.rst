@@ -36,20 +36,12 @@ allow, with the drawn core extracted. The corners are defined in
      - 3.465 V
      - −20 °C
 
-The commands were ``signoff sim benches/crossings.toml sparam quadrature
-vga_law -j 4 --out build/signoff/crossings`` and ``signoff sim
-benches/crossings.toml function --corner slow_cold_high,fast_hot_low -j 2
---out build/signoff/crossings_function``. The ``function`` testbench, the
-longest, was started at the two supply crossings only, where the highest and
-lowest HBT VCE are expected. Both runs stopped at the 30-minute time-out,
-because the core still had zero-current dummy transistors that stalled every
-operating point (``doc/failures.rst``), so the crossings have no ``function``
-or VCE figure yet. That stays open in ``signoff/pending``
-(``crossing_function``).
-
-The figures below were taken with the layout before its row-end dummy
-transistors were removed. The dummies carried no current and changed the
-extracted wiring little, but these runs were not repeated on the final layout.
+The command was ``make crossings``, which runs ``signoff sim
+benches/crossings.toml sparam quadrature vga_law function -j 6 --out
+build/signoff/crossings`` on the final layout. It took 9.3 minutes on 8 cores.
+The seeds hold only the five corners of the specification, so at the
+crossings every operating point starts from the typical seed and some need
+gmin stepping.
 
 .. list-table:: Chain and block figures at the crossings (extracted core)
    :header-rows: 1
@@ -65,10 +57,10 @@ extracted wiring little, but these runs were not repeated on the final layout.
      - 3.75
      - 5.33
    * - Mean gain, dB (−10)
-     - −7.18
-     - −5.19
-     - **−10.66**
-     - −1.56
+     - −7.17
+     - −5.18
+     - **−10.65**
+     - −1.55
    * - RMS gain error, dB (1.0)
      - 0.54
      - 0.42
@@ -79,11 +71,26 @@ extracted wiring little, but these runs were not repeated on the final layout.
      - −14.4
      - −13.6
      - −17.3
+   * - States in their bins (16)
+     - 16
+     - 16
+     - 16
+     - 16
+   * - Highest HBT VCE, V (1.5)
+     - 1.14
+     - 0.90
+     - 1.02
+     - 1.04
+   * - Lowest HBT VCE, V
+     - 0.68
+     - 0.64
+     - 0.66
+     - 0.73
    * - Quadrature error, deg (3, project)
      - 4.06
      - 5.28
      - 6.29
-     - 7.76
+     - 7.77
    * - I/Q amplitude error, dB (0.5, project)
      - 1.18
      - 0.84
@@ -95,9 +102,10 @@ extracted wiring little, but these runs were not repeated on the final layout.
      - 0.26
      - 0.34
 
-Every block that was run works at every crossing. The mean gain misses the specification's
-−10 dB with slow devices and fast passives at 85 °C and the low supply, by
-0.66 dB, because the slow HBTs lower the VGA's gain while the fast capacitors
-detune the series match that was centred at typical. This case is kept open in
+Every block works at every crossing, and ``function`` lands all 16 states at
+each of them. The mean gain misses the specification's −10 dB with slow
+devices and fast passives at 85 °C and the low supply, by 0.65 dB, because the
+slow HBTs lower the VGA's gain while the fast capacitors detune the series
+match that was centred at typical. This case is kept open in
 ``signoff/pending`` (``crossing_gain``). The quadrature, amplitude and gain-law
 figures miss their project rows here as they do at the five corners.

@@ -99,17 +99,17 @@ testbench). A later review of the plan added case 14.
      - medium
      - The base voltage comes from a replica stack hung from vcc (diode unit,
        leg, quad resistor drop and a follower).
-     - Locked row ``hbt_vce``. The ``function`` testbench at the supply
-       crossings did not finish (``doc/crossings.rst``).
+     - Locked row ``hbt_vce``: 1.23 V at worst (fast_cold) in the sign-off
+       run, and 1.14 V at worst at the crossings (``doc/crossings.rst``).
    * - 9
      - A compression sweep up to 0 dBm cuts the input transistor off and
        stalls the self-heating model.
      - medium
-     - 1 dB steps from −30 dBm, stopping at the first level past 1 dB
-       compression and never above −5 dBm. An uncompressed result is printed
-       as a lower bound.
-     - ``p1db`` testbench, locked row ``input_p1db``: no compression up to
-       −5 dBm, printed as a lower bound of −5 dBm, met.
+     - The sweep never goes above −5 dBm, and an uncompressed result is
+       printed as a lower bound. It now steps from the −30 dBm reference to
+       −10 and −5 dBm and then halves the bracket to 0.5 dB.
+     - ``p1db`` testbench, locked row ``input_p1db``: −5.38 dBm at typical in
+       the sign-off run, met.
    * - 10
      - A DAC bit with the wrong weight fails ``phase_error`` instead of the
        row that its fault names.
@@ -119,10 +119,12 @@ testbench). A later review of the plan added case 14.
    * - 11
      - The HBTs' 5 ns thermal time constant leaves 1 ns states unsettled.
      - low
-     - ``function`` settles 10 ns from power-on and takes each 1 ns state as a
-       snapshot from 0.5 ns to 1 ns; settled states are judged by ``sparam``.
-     - Locked rows ``function_typical`` and ``function``. The three failing
-       states at fast_cold were the quadrature error of case C1.
+     - ``function`` settles 10 ns from power-on and takes each 0.75 ns state
+       as a snapshot over its last 0.2 ns; settled states are judged by
+       ``sparam``.
+     - Locked rows ``function_typical`` and ``function``: 16 states at every
+       corner in the sign-off run. The three failing states at fast_cold of
+       the first cut were the quadrature error of case C1.
    * - 12
      - A model with constant quadrature misses the hybrid's drift over the
        band.
@@ -204,7 +206,9 @@ listed. Its findings and their status:
    * - C4
      - ``p1db`` took about 20 of CI's minutes.
      - low
-     - A 5 dB rise from −30 dBm, then a halved bracket down to 0.5 dB.
+     - Levels of 0.5 ns measured from 0.2 ns, the −30 dBm reference, then
+       −10 and −5 dBm, then a halved bracket down to 0.5 dB (seven levels,
+       2.8 minutes at typical).
      - Locked row ``input_p1db``; the CI time in the README.
 
 Review of the new direction
