@@ -11,7 +11,7 @@ PYTHON_EXE ?= $(PYTHON)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup netlists benches sim table test signoff noise_contrib crossings route_inductance layout layout-png clean
+.PHONY: setup netlists benches sim table test signoff noise_contrib crossings route_inductance layout layout-png plots clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -97,6 +97,10 @@ build/layout/interpolator.gds: layout/interpolator.tcl
 	@grep "^layout:" build/layout/magic.log
 	@! grep -B2 "^Error" build/layout/magic.log
 	@test -s $@ || { echo "no layout written"; exit 1; }
+
+# Datasheet curves from the last sign-off run
+plots:
+	cd scripts && $(PYTHON) plots.py ../build/signoff/rubiqa/spec --output ../doc
 
 # Picture of the core for the documentation
 layout-png: build/layout/interpolator.gds
