@@ -114,8 +114,16 @@ testbench). A later review of the plan added case 14.
      - A DAC bit with the wrong weight fails ``phase_error`` instead of the
        row that its fault names.
      - medium
-     - The fault is a bit that always splits equally.
-     - Not built yet. The planted faults are listed in ``signoff/pending``.
+     - The fault is a bit that always splits equally: the I DAC's mag2 input
+       wired to gnd (``tests/faults/i_dac_bit.patch``).
+     - ``[[fault]]`` ``i_dac_bit`` in ``signoff/rubiqa.toml``, which must fail
+       ``gain_error`` at a corner. At typical the fault gives 2.93 dB of rms
+       gain error against 0.44 dB without it (``signoff sim
+       signoff/rubiqa.toml sparam --corner typical`` on the patched copy). The
+       second circuit fault, four of the eight diode units in one bank of the
+       Q predistortion cell (``q_diode_bank``), must fail ``phase_error``: it
+       gives 16.6° against 3.76°. Its second entry, on the model's own phase
+       error, waits for the model and is listed in ``signoff/pending``.
    * - 11
      - The HBTs' 5 ns thermal time constant leaves 1 ns states unsettled.
      - low
