@@ -11,7 +11,7 @@ PYTHON_EXE ?= $(PYTHON)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup netlists benches sim table test signoff noise_contrib crossings route_inductance layout layout-png plots clean
+.PHONY: setup netlists benches sim table test signoff noise_contrib crossings route_inductance layout layout-png plots area clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -101,6 +101,10 @@ build/layout/interpolator.gds: layout/interpolator.tcl
 # Datasheet curves from the last sign-off run
 plots:
 	cd scripts && $(PYTHON) plots.py ../build/signoff/rubiqa/spec --output ../doc
+
+# Area of the whole IP, from the drawn core's sign-off and the other blocks' netlists
+area: netlists
+	$(PYTHON) scripts/area.py --netlists build/netlist --report build/signoff/interpolator/report.json
 
 # Picture of the core for the documentation
 layout-png: build/layout/interpolator.gds
