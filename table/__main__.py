@@ -10,7 +10,7 @@ from table import sweep
 
 def run_search(args):
     print(f"table: reading {args.constellation}")
-    constellation = search.read_constellation(args.constellation)
+    constellation = search.read_constellation(args.constellation, complete=not args.partial)
     print(f"table: searching {len(constellation.s21)} codes, rms gain error at most {args.window:g} dB")
     table = search.search(constellation, args.window)
     search.write_table(table, args.output)
@@ -43,6 +43,7 @@ def main(argv=None):
     command.add_argument("constellation", help="CSV with code_i, code_q, s21_real, s21_imag")
     command.add_argument("--output", required=True, help="table CSV to write")
     command.add_argument("--window", type=float, default=search.GAIN_WINDOW_DB, help="largest rms gain error (dB)")
+    command.add_argument("--partial", action="store_true", help="accept a constellation without every code")
     command.set_defaults(run=run_search)
 
     command = commands.add_parser("map", help="figures of one table over frequency and temperature")

@@ -7,16 +7,20 @@ about their mean, as scripts/rfmeas.py takes the sparam figure. Its rms gain
 error is the rms of the 16 gains in dB about their mean. The table returned
 has the least rms phase error of every table whose rms gain error is at most
 the gain window (1.0 dB by default), over every assignment of the codes given
-(code 0, 0 excluded, a code may serve more than one state). Ties in phase go
-to the lower rms gain error, then to the lower code index.
+to the states (code (0, 0) left out, and a code may serve more than one
+state). Moving every code by whole states leaves both figures as they are, so
+each table is turned until state k lies nearest k * 22.5 deg from the phase
+of code (7, 0). Ties in phase go to the lower rms gain error, then to the
+lower code indices in state order, with the codes sorted by I, then Q.
 
-The search is exact. Every table whose rms phase error is below r has its 16
-errors within a span of sqrt(32) r of one another, so it lies in one window
-of that width that starts at the error of one of its own codes. The search
-starts from the best of a set of greedy tables, then walks every such window
-and runs a depth-first branch and bound in it. The sum of squares about the
-mean never falls when a value is added, so a partial table whose phase sum
-already reaches the best found, or whose gain sum exceeds the window, is cut.
+The search is exact. Every table whose rms phase error is at most r has its
+16 errors within sqrt(32) r of one another, so, turned until its lowest error
+is state 0's, it lies in a window of that width that starts at state 0's
+error. The search starts from the best of a set of greedy tables, then walks
+every such window and runs a breadth-first branch and bound in it. The sum of
+squares about the mean never falls when a value is added, so a partial table
+whose phase sum already exceeds the best found, or whose gain sum exceeds the
+window, is cut. Equal figures are compared to a relative 1e-9.
 """
 
 import csv
@@ -60,8 +64,12 @@ class Table:
     gain_window_db: float
 
 
-def read_constellation(path):
-    """Codes and S21 from a CSV with columns code_i, code_q, s21_real, s21_imag (others ignored)."""
+def read_constellation(path, complete=True):
+    """Codes and S21 from a CSV with columns code_i, code_q, s21_real, s21_imag (others ignored).
+
+    With complete set, every code but (0, 0) must be there, so that a file cut
+    at a line end is refused too.
+    """
     path = Path(path)
     if not path.is_file():
         raise ConstellationError(f"{path}: constellation file is missing")
@@ -78,7 +86,8 @@ def read_constellation(path):
     codes, s21, seen = [], [], {}
     for line_number, row in enumerate(rows[1:], start=2):
         if len(row) != len(header):
-            raise ConstellationError(f"{path}: line {line_number} has {len(row)} fields, the header {len(header)} (truncated?)")
+            raise ConstellationError(
+                f"{path}: line {line_number} has {len(row)} fields, the header {len(header)} (truncated?)")
         fields = [row[i].strip() for i in index]
         try:
             code_i, code_q = (int(value) for value in fields[:2])
@@ -90,7 +99,8 @@ def read_constellation(path):
         if not np.isfinite(value.real) or not np.isfinite(value.imag):
             raise ConstellationError(f"{path}: line {line_number} has S21 that is not finite")
         if (code_i, code_q) in seen:
-            raise ConstellationError(f"{path}: code ({code_i}, {code_q}) appears on lines {seen[code_i, code_q]} and {line_number}")
+            raise ConstellationError(
+                f"{path}: code ({code_i}, {code_q}) appears on lines {seen[code_i, code_q]} and {line_number}")
         seen[code_i, code_q] = line_number
         if (code_i, code_q) == (0, 0) or value == 0:
             continue
@@ -98,6 +108,11 @@ def read_constellation(path):
         s21.append(value)
     if len(codes) < 2:
         raise ConstellationError(f"{path}: constellation holds {len(codes)} usable codes")
+    if complete:
+        absent = [(i, q) for i in CODE_RANGE for q in CODE_RANGE if (i, q) != (0, 0) and (i, q) not in seen]
+        if absent:
+            raise ConstellationError(f"{path}: constellation lacks {len(absent)} of the {len(CODE_RANGE) ** 2 - 1} "
+                                     f"codes (truncated?), the first ({absent[0][0]}, {absent[0][1]})")
     return Constellation(np.array(codes, dtype=int), np.array(s21, dtype=complex))
 
 
@@ -140,7 +155,8 @@ class _Search:
         gain = _sum_of_squares(self.gain[list(choice)])
         if gain > self.gain_budget:
             return
-        if self.best_choice is None or _before((phase, gain, choice), (self.best_phase, self.best_gain, self.best_choice)):
+        best = (self.best_phase, self.best_gain, self.best_choice)
+        if self.best_choice is None or _before((phase, gain, choice), best):
             self.best_phase, self.best_gain, self.best_choice = phase, gain, choice
 
     def greedy(self):

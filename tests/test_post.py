@@ -220,13 +220,13 @@ def test_main_reports_a_missing_run_as_a_failure(tmp_path, capsys):
 
 
 def test_state_table_rows(tmp_path):
-    import table
+    import states
     write_states(tmp_path, "sparam_{k}.txt", nominal_s21(), np.zeros((16, 3)))
-    plain = np.array([row[4] for row in table.state_rows(tmp_path)])
+    plain = np.array([row[4] for row in states.state_rows(tmp_path)])
     s21 = nominal_s21()
     s21[3] *= np.exp(1j * np.radians(4.0))
     write_states(tmp_path, "sparam_{k}.txt", s21, np.zeros((16, 3)))
-    rows = table.state_rows(tmp_path)
+    rows = states.state_rows(tmp_path)
     assert len(rows) == 16
     assert rows[5][1:3] == (-3, 6)
     errors = np.array([row[4] for row in rows])
@@ -234,5 +234,5 @@ def test_state_table_rows(tmp_path):
     # state 3 moves 4 degrees, less its share of the mean
     assert errors[3] - plain[3] == pytest.approx(3.75)
     assert errors[2] - plain[2] == pytest.approx(-0.25)
-    assert "| 5 | 112.5 | -3 | 6 |" in table.markdown(rows)
-    assert table.main([str(tmp_path / "missing")]) == 1
+    assert "| 5 | 112.5 | -3 | 6 |" in states.markdown(rows)
+    assert states.main([str(tmp_path / "missing")]) == 1

@@ -185,8 +185,12 @@ def test_ideal_brute_force_count():
 
 # Q axis at 100 deg. The nominal codes assume 90 deg, so each state moves by
 # atan2(q sin 100, i + q cos 100) less its own angle, and the rms of those
-# moves is the nominal table's error. The table below steps the codes along
-# the skewed axes instead and stays within 1.6 deg of a common offset.
+# moves is the nominal table's error (4.270 deg). Swapping I and Q mirrors the
+# constellation about 50 deg, and a table that keeps that mirror has its grid
+# at c with 2c = 100 (mod 22.5), c = -6.25 deg. Stepping the codes along the
+# skewed axes on that grid gives the table below, every state within 1.57 deg
+# of it (0.847 deg rms, 0.713 dB). The amount is the difference of the two,
+# each taken here from the skewed axes alone.
 SKEWED_TABLE = [(7, -1), (7, 2), (7, 5), (5, 7), (2, 7), (-1, 7), (-3, 5), (-5, 3),
                 (-7, 1), (-7, -2), (-7, -5), (-5, -7), (-2, -7), (1, -7), (3, -5), (5, -3)]
 
@@ -211,6 +215,7 @@ def test_quadrature_error_table_beats_the_nominal_by_the_hand_amount():
     improvement = nominal_rms - table_rms
     assert nominal_rms == pytest.approx(4.2704, abs=1e-4)
     assert table_rms == pytest.approx(0.8471, abs=1e-4)
+    assert improvement == pytest.approx(3.4232, abs=1e-4)
 
     values = constellation(skew_deg=10.0)
     table = search.search(as_constellation(values))
@@ -226,10 +231,13 @@ def test_quadrature_error_table_beats_the_nominal_by_the_hand_amount():
 
 @pytest.mark.parametrize("seed", [1, 2, 3, 4])
 def test_search_matches_enumeration_of_every_table(seed):
-    # Two codes a state within 2 deg of its own phase, with gains spread so
-    # that the window binds. A code used for another state is 18.5 deg off at
-    # least, which gives at least 3.27 deg rms, above any table of own codes
-    # (at most 2 deg), so the 2^16 tables of own codes hold the answer.
+    # Two codes a state within 2 deg of its own phase, with gains spread over
+    # 4 dB, so that the gain window binds (seeds 1, 2 and 4). A table whose
+    # states take codes of states a different number of steps away spreads
+    # its errors over 18.5 deg at least, which gives at least 3.27 deg rms,
+    # above any table of own codes (at most 2 deg), and a table that moves
+    # every state by the same steps has an own-code table's figures. So the
+    # 2^16 tables of own codes hold the answer.
     generator = np.random.default_rng(seed)
     codes = generator.permutation(CODES)[:32]
     phases = np.repeat(22.5 * np.arange(16), 2) + generator.uniform(-2.0, 2.0, 32)
@@ -289,6 +297,25 @@ def test_truncated_file_is_named(tmp_path):
         search.read_constellation(path)
 
 
+def test_file_cut_at_a_line_end_is_named(tmp_path):
+    path = tmp_path / "short.csv"
+    write_csv(path, constellation())
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-40]) + "\n")
+    with pytest.raises(search.ConstellationError, match="lacks 40 of the 224 codes"):
+        search.read_constellation(path)
+    assert len(search.read_constellation(path, complete=False).s21) == 184
+
+
+def test_repeated_code_is_named(tmp_path):
+    path = tmp_path / "twice.csv"
+    write_csv(path, constellation())
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines + [lines[1]]) + "\n")
+    with pytest.raises(search.ConstellationError, match="appears on lines 2 and 226"):
+        search.read_constellation(path)
+
+
 def test_non_numeric_value_is_named(tmp_path):
     path = tmp_path / "text.csv"
     write_csv(path, constellation())
@@ -330,3 +357,59 @@ def test_command_writes_the_table_and_fails_on_garbage(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "not numeric" in result.stderr
+
+
+# Map over frequency and temperature
+
+FAKE_MODEL = '''
+import argparse, cmath, csv, math
+parser = argparse.ArgumentParser()
+for name in ("--card", "--frequency", "--temperature", "--output"):
+    parser.add_argument(name)
+args = parser.parse_args()
+skew = (float(args.frequency) - 60e9) / 1e9 + float(args.temperature) / 100
+axis = cmath.exp(1j * math.radians(90 + skew))
+with open(args.output, "w", newline="") as handle:
+    writer = csv.writer(handle)
+    writer.writerow(["code_i", "code_q", "s21_real", "s21_imag"])
+    for i in range(-7, 8):
+        for q in range(-7, 8):
+            value = (i + q * axis) / 14
+            writer.writerow([i, q, value.real, value.imag])
+'''
+
+
+def test_map_takes_the_table_over_every_point(tmp_path, monkeypatch):
+    from table import sweep
+
+    # Skew the Q axis by 1 deg a GHz from 60 GHz and 1 deg a 100 C
+    script = tmp_path / "constellation.py"
+    script.write_text(FAKE_MODEL)
+    card = tmp_path / "model.card"
+    card.write_text("fake\n")
+    table = tmp_path / "table.csv"
+    values = constellation()
+    search.write_table(search.search(as_constellation(values)), table)
+    monkeypatch.setattr(sweep, "CONSTELLATION", script)
+    monkeypatch.setattr(sweep, "FREQUENCIES_HZ", [57e9, 60e9, 64e9])
+    monkeypatch.setattr(sweep, "TEMPERATURES_C", [-20.0, 0.0])
+
+    output = tmp_path / "map.csv"
+    args = type("Args", (), {"card": card, "table": table, "output": output, "work": tmp_path / "work"})
+    assert sweep.main(args) == 0
+    rows = list(csv.DictReader(output.open()))
+    assert len(rows) == 6
+    point = next(row for row in rows if row["frequency_ghz"] == "60" and row["temperature_c"] == "0")
+    assert float(point["phase_rms_deg"]) == pytest.approx(IDEAL_PHASE_RMS_DEG, abs=1e-4)
+    assert float(point["nominal_phase_rms_deg"]) == pytest.approx(2.8744, abs=1e-4)
+    skewed = next(row for row in rows if row["frequency_ghz"] == "57" and row["temperature_c"] == "-20")
+    assert float(skewed["phase_rms_deg"]) > float(point["phase_rms_deg"])
+
+
+def test_map_refuses_a_missing_card(tmp_path):
+    from table import sweep
+
+    args = type("Args", (), {"card": tmp_path / "none.card", "table": tmp_path / "table.csv",
+                             "output": tmp_path / "map.csv", "work": tmp_path})
+    with pytest.raises(sweep.SweepError, match="model card is missing"):
+        sweep.main(args)
