@@ -18,7 +18,7 @@ while k < 16
   .include $ROOT/benches/state.ctl
   sp lin 15 57G 64G
   set state = "$&k"
-  wrdata sparam_{$state}.txt S_1_1 S_2_1
+  wrdata sparam_{$state}.txt S_1_1 S_2_1 S_1_2 S_2_2
   let k = k + 1
 end
 .endc
