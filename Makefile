@@ -11,7 +11,7 @@ PYTHON_EXE ?= $(PYTHON)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup netlists benches sim table test signoff noise_contrib crossings route_inductance layout layout-png plots area clean
+.PHONY: setup netlists benches sim states table table-map touchstone test signoff noise_contrib crossings route_inductance layout layout-png plots area clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -48,12 +48,36 @@ build/benches/nodeset.spice: $(SEED_INPUTS)
 	  --output $@ --block-output build/benches/nodeset_block.spice --corner-control build/benches/seed_corner.ctl --jobs $(JOBS)
 
 # Every bench once at the typical corner, side by side, then the 16-state table
+SPARAM_RUN := build/signoff/sim/spec/sparam/typical
+
 sim: netlists benches
 	signoff sim $(CONFIG) $(BENCHES) --corner typical --samples 0 -j $(JOBS) --out build/signoff/sim
-	$(MAKE) table
+	$(MAKE) states
+
+states:
+	$(PYTHON) scripts/states.py $(SPARAM_RUN)
+
+# Code table from the model's constellation at 60 GHz, typical
+MODEL_RUN := build/signoff/sim/spec/model/typical
+MODEL_CARD ?= $(MODEL_RUN)/model.card
+TABLE_DIR := build/table
 
 table:
-	$(PYTHON) scripts/table.py build/signoff/sim/spec/sparam/typical
+	@test -f $(MODEL_CARD) || { echo "no model card at $(MODEL_CARD): run the model testbench at typical first"; exit 1; }
+	@mkdir -p $(TABLE_DIR)
+	$(PYTHON) scripts/constellation.py --card $(MODEL_CARD) --frequency 60e9 --temperature 25 \
+	  --output $(TABLE_DIR)/constellation_60ghz_25c.csv
+	$(PYTHON) -m table search $(TABLE_DIR)/constellation_60ghz_25c.csv --output $(TABLE_DIR)/table.csv
+
+# The same table over 57 to 64 GHz and -20 to 85 C, from the model at each point
+table-map: table
+	$(PYTHON) -m table map --card $(MODEL_CARD) --table $(TABLE_DIR)/table.csv --output $(TABLE_DIR)/map.csv \
+	  --work $(TABLE_DIR)/map
+
+# One Touchstone file a nominal state from the typical sparam run
+touchstone:
+	$(PYTHON) -m table touchstone $(SPARAM_RUN) --output build/touchstone \
+	  --note "Typical corner (tt, 3.3 V, 25 C), drawn interpolator core extracted (C only), other blocks from their schematics"
 
 # Noise of each device group in state 0 at one corner (make noise_contrib CORNER=slow_hot)
 CORNER ?= typical

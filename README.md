@@ -57,7 +57,7 @@ errors, LVS match, area 58957 µm², and its phase error with the extracted core
 4.66° at worst (slow_hot), 3.76° at typical. The planted layout fault (one
 quad collector on the other output) is refused by LVS.
 
-The 16 nominal states at 60 GHz, extracted core, typical (`make table` after
+The 16 nominal states at 60 GHz, extracted core, typical (`make states` after
 `make sim`; the phase error has the mean error removed):
 
 | State | Phase (deg) | Code I | Code Q | Gain (dB) | Phase error (deg) |
@@ -79,9 +79,9 @@ The 16 nominal states at 60 GHz, extracted core, typical (`make table` after
 | 14 | 315.0 | 5 | -5 | -5.19 | -2.24 |
 | 15 | 337.5 | 6 | -3 | -5.94 | -6.26 |
 
-The model, the code table, the datasheet and the two circuit faults are not
-built yet. Every open item, with its figure and reason, is in
-`signoff/pending`.
+The model, the datasheet and the two circuit faults are not built yet, so
+no code table has been made from the model. Every open item, with its figure
+and reason, is in `signoff/pending`.
 
 ## Running it
 
@@ -110,6 +110,40 @@ its picture:
 make layout layout-png
 ```
 
+## Code table
+
+The nominal codes place the states on a circle of radius 7, which is not the
+least phase error that the 256 codes allow. `python3 -m table search` picks,
+from a constellation (a CSV with columns `code_i`, `code_q`, `s21_real`,
+`s21_imag` at one frequency), the 16 codes with the least rms phase error
+among the tables whose rms gain error is at most the specification's 1.0 dB.
+Both figures are taken as the `sparam` testbench takes them. The search is
+exact, and takes under a second on the 224 codes of a full constellation
+(signed codes −7 to 7 on each axis, code (0, 0) left out). Because the
+figures do not change when every code moves by whole states, the table is
+turned so that state k lies nearest k·22.5° from code (7, 0). Of tables with
+equal figures, the one with the lower rms gain error, then with the lower code
+indices, is kept.
+
+```
+make table        # build/table/table.csv, model at 60 GHz, 25 °C, typical
+make table-map    # build/table/map.csv, that table from 57 to 64 GHz and -20 to 85 °C
+make touchstone   # build/touchstone/rubiqa_stateKK.s2p, one a nominal state
+```
+
+`make table` and `make table-map` characterise the model with
+`scripts/constellation.py`, from the card that the `model` testbench writes in
+`build/signoff/sim/spec/model/typical/` (set `MODEL_CARD` for another card).
+`make touchstone` reads the typical `sparam` run in
+`build/signoff/sim/spec/sparam/typical/` and writes Touchstone 2.0 files, which
+keep the 50 Ω input and the 100 Ω differential output as the two ports' own
+reference impedances.
+
+On the ideal linear constellation the search gives 0.462° rms phase error and
+0.923 dB rms gain error, against 2.874° and 0.209 dB for the nominal codes.
+With the Q axis turned by 10° it gives 0.847° against 4.270°. The tests hold
+both answers, the first also by an enumeration of its own.
+
 These make targets run outside CI, and their results are recorded in `doc/`:
 
 | Command | What it runs | Recorded in |
@@ -117,6 +151,7 @@ These make targets run outside CI, and their results are recorded in `doc/`:
 | `make noise_contrib CORNER=slow_hot` | noise of each group of devices in the 0° state at one corner, and the noise figure without each group | `doc/noise.rst` |
 | `make route_inductance` | the schematic chain at typical with the core's route lengths at 1 pH/µm in series | `doc/layout.rst` |
 | `make crossings` | `sparam`, `quadrature`, `vga_law` and `function` at the crossing corners | `doc/crossings.rst` |
+| `make table-map` | the model's code table at 60 GHz, then its rms phase and gain error from 57 to 64 GHz and -20 to 85 °C | `build/table/map.csv` |
 
 `make signoff` runs the whole sign-off of `signoff/rubiqa.toml` (every corner,
 20 mismatch samples where a row asks for them), and `.ci/run` also runs
@@ -148,9 +183,10 @@ the same machine, most of it the `function` transient.
 | `spice/` | Top level `rubiqa` with estimated wire loads, the inductor model (Q = 13 at 60 GHz) and the wire-load switch for the schematic or extracted core |
 | `benches/` | ngspice testbenches, their shared fixture, and the configurations of the runs outside sign-off (crossing corners, core as a schematic) |
 | `scripts/` | Figures from the testbench data, the code-pin drivers, the operating-point seed, the state table, the noise contributions, the route inductance and the layout picture |
+| `table/` | Code-table search, its map over frequency and temperature, and the Touchstone writer |
 | `signoff/` | Sign-off configurations (`rubiqa`, `interpolator`), the locked limits and the pending list |
 | `doc/` | Design review, design failures, layout, noise and crossing runs |
-| `tests/` | Tests of the measurement code, with their cases, and the planted layout fault |
+| `tests/` | Tests of the measurement code and the code table, with their cases, and the planted layout fault |
 
 ## Testbenches
 
