@@ -117,13 +117,15 @@ least phase error that the 256 codes allow. `python3 -m table search` picks,
 from a constellation (a CSV with columns `code_i`, `code_q`, `s21_real`,
 `s21_imag` at one frequency), the 16 codes with the least rms phase error
 among the tables whose rms gain error is at most the specification's 1.0 dB.
-Both figures are taken as the `sparam` testbench takes them. The search is
-exact, and takes under a second on the 224 codes of a full constellation
-(signed codes −7 to 7 on each axis, code (0, 0) left out). Because the
+Both figures are taken as the `sparam` testbench takes them. Because the
 figures do not change when every code moves by whole states, the table is
 turned so that state k lies nearest k·22.5° from code (7, 0). Of tables with
 equal figures, the one with the lower rms gain error, then with the lower code
 indices, is kept.
+
+The search is exact. A full constellation holds 224 codes (signed codes −7 to
+7 on each axis, without (0, 0)). Near a circle it takes under a second, and
+on random phases and gains about 11 s.
 
 ```
 make table        # build/table/table.csv, model at 60 GHz, 25 °C, typical
