@@ -17,10 +17,11 @@ The search is exact. Every table whose rms phase error is at most r has its
 16 errors within sqrt(32) r of one another, so, turned until its lowest error
 is state 0's, it lies in a window of that width that starts at state 0's
 error. The search starts from the best of a set of greedy tables, then walks
-every such window and runs a breadth-first branch and bound in it. The sum of
-squares about the mean never falls when a value is added, so a partial table
-whose phase sum already exceeds the best found, or whose gain sum exceeds the
-window, is cut. Equal figures are compared to a relative 1e-9.
+every such window and runs a branch and bound in it, breadth-first in slices
+of partial tables. The sum of squares about the mean never falls when a value
+is added, so a partial table whose phase sum already exceeds the best found,
+or whose gain sum exceeds the window, is cut. Equal figures are compared to a
+relative 1e-9.
 """
 
 import csv
@@ -41,6 +42,9 @@ REQUIRED_COLUMNS = ("code_i", "code_q", "s21_real", "s21_imag")
 
 # Relative slack on the cuts, so that rounding never drops an equal table
 TOLERANCE = 1e-9
+
+# Partial tables expanded at once
+SLICE = 2048
 
 
 class ConstellationError(ValueError):
@@ -138,6 +142,7 @@ class _Search:
         self.count = len(constellation.s21)
         self.phase = np.degrees(np.angle(constellation.s21))
         self.gain = 20.0 * np.log10(np.abs(constellation.s21))
+        self.gain_window_db = gain_window_db
         self.gain_budget = STATES * gain_window_db ** 2 * (1.0 + TOLERANCE)
 
         # Error of every code in every state, absolute (states x codes)
@@ -165,9 +170,13 @@ class _Search:
         for target in gains:
             for weight in (0.0, 0.1, 1.0, 10.0, 100.0):
                 cost = self.error ** 2 + weight * (self.gain[None, :] - target) ** 2
-                choice = cost.argmin(axis=1)
-                if _sum_of_squares(self.gain[choice]) <= self.gain_budget:
-                    self.offer(choice)
+                self.offer(cost.argmin(axis=1))
+
+            # Codes within the window of one gain always make a table that meets it
+            near = np.abs(self.gain - target) <= self.gain_window_db
+            cost = np.where(near[None, :], self.error ** 2, np.inf)
+            if np.isfinite(cost.min(axis=1)).all():
+                self.offer(cost.argmin(axis=1))
         if self.best_choice is not None:
             self.polish(list(self.best_choice))
 
@@ -220,48 +229,57 @@ class _Search:
     def branch(self, lists):
         """Breadth-first over the states, fewest candidates first, cutting on both sums of squares."""
         lists.sort(key=lambda item: len(item[1]))
-        limit = self.best_phase * (1.0 + TOLERANCE)
         ahead = [(np.sort(errors), np.sort(gains)) for _, _, errors, gains in lists]
-
         _, members, errors, gains = lists[0]
-        choices = members[:, None]
-        phase_mean, gain_mean = errors.copy(), gains.copy()
-        phase_sum, gain_sum = np.zeros(len(members)), np.zeros(len(members))
-        for depth in range(1, STATES):
-            _, members, errors, gains = lists[depth]
-            scale = depth / (depth + 1.0)
-            new_phase = phase_sum[:, None] + scale * (errors[None, :] - phase_mean[:, None]) ** 2
-            new_gain = gain_sum[:, None] + scale * (gains[None, :] - gain_mean[:, None]) ** 2
-            rows, columns = np.nonzero((new_phase <= limit) & (new_gain <= self.gain_budget))
-            self.nodes += len(rows)
-            if len(rows) == 0:
+        partial = (members[:, None], errors.copy(), gains.copy(), np.zeros(len(members)), np.zeros(len(members)))
+        self.expand(lists, ahead, 1, partial)
+
+    def expand(self, lists, ahead, depth, partial):
+        choices, phase_mean, gain_mean, phase_sum, gain_sum = partial
+        if depth == STATES:
+            states = [item[0] for item in lists]
+            tables = np.empty_like(choices)
+            tables[:, states] = choices
+            best = phase_sum.min() * (1.0 + TOLERANCE) + TOLERANCE
+            for index in np.nonzero(phase_sum <= best)[0]:
+                self.offer(tables[index])
+            return
+
+        # Add one state to every partial table and keep those under both limits
+        limit = self.best_phase * (1.0 + TOLERANCE)
+        _, members, errors, gains = lists[depth]
+        scale = depth / (depth + 1.0)
+        new_phase = phase_sum[:, None] + scale * (errors[None, :] - phase_mean[:, None]) ** 2
+        new_gain = gain_sum[:, None] + scale * (gains[None, :] - gain_mean[:, None]) ** 2
+        rows, columns = np.nonzero((new_phase <= limit) & (new_gain <= self.gain_budget))
+        self.nodes += len(rows)
+        if len(rows) == 0:
+            return
+        phase_sum, gain_sum = new_phase[rows, columns], new_gain[rows, columns]
+        phase_mean = phase_mean[rows] + (errors[columns] - phase_mean[rows]) / (depth + 1)
+        gain_mean = gain_mean[rows] + (gains[columns] - gain_mean[rows]) / (depth + 1)
+        choices = np.hstack([choices[rows], members[columns, None]])
+
+        # Cut on the least that any state still open must add
+        if depth + 1 < STATES and len(rows) > 32:
+            scale = (depth + 1) / (depth + 2.0)
+            phase_floor, gain_floor = np.zeros(len(rows)), np.zeros(len(rows))
+            for sorted_errors, sorted_gains in ahead[depth + 1:]:
+                phase_floor = np.maximum(phase_floor, _nearest_square(sorted_errors, phase_mean))
+                gain_floor = np.maximum(gain_floor, _nearest_square(sorted_gains, gain_mean))
+            keep = ((phase_sum + scale * phase_floor <= limit)
+                    & (gain_sum + scale * gain_floor <= self.gain_budget))
+            if not keep.any():
                 return
-            phase_sum, gain_sum = new_phase[rows, columns], new_gain[rows, columns]
-            phase_mean = phase_mean[rows] + (errors[columns] - phase_mean[rows]) / (depth + 1)
-            gain_mean = gain_mean[rows] + (gains[columns] - gain_mean[rows]) / (depth + 1)
-            choices = np.hstack([choices[rows], members[columns, None]])
+            phase_sum, gain_sum = phase_sum[keep], gain_sum[keep]
+            phase_mean, gain_mean, choices = phase_mean[keep], gain_mean[keep], choices[keep]
 
-            # Cut on the least that any state still open must add
-            if depth + 1 < STATES and len(rows) > 32:
-                scale = (depth + 1) / (depth + 2.0)
-                phase_floor, gain_floor = np.zeros(len(rows)), np.zeros(len(rows))
-                for sorted_errors, sorted_gains in ahead[depth + 1:]:
-                    phase_floor = np.maximum(phase_floor, _nearest_square(sorted_errors, phase_mean))
-                    gain_floor = np.maximum(gain_floor, _nearest_square(sorted_gains, gain_mean))
-                keep = ((phase_sum + scale * phase_floor <= limit)
-                        & (gain_sum + scale * gain_floor <= self.gain_budget))
-                phase_sum, gain_sum = phase_sum[keep], gain_sum[keep]
-                phase_mean, gain_mean, choices = phase_mean[keep], gain_mean[keep], choices[keep]
-                if len(choices) == 0:
-                    return
-
-        # Offer the full tables in state order, best first
-        states = [item[0] for item in lists]
-        tables = np.empty_like(choices)
-        tables[:, states] = choices
-        best = phase_sum.min() * (1.0 + TOLERANCE) + TOLERANCE
-        for index in np.nonzero(phase_sum <= best)[0]:
-            self.offer(tables[index])
+        # Go on in slices, best first, to hold memory and to tighten the limit between slices
+        order = np.argsort(phase_sum, kind="stable")
+        for start in range(0, len(order), SLICE):
+            part = order[start:start + SLICE]
+            self.expand(lists, ahead, depth + 1,
+                        (choices[part], phase_mean[part], gain_mean[part], phase_sum[part], gain_sum[part]))
 
 
 def _before(first, second):

@@ -229,10 +229,10 @@ def test_quadrature_error_table_beats_the_nominal_by_the_hand_amount():
 
 # Exact search against enumeration
 
-@pytest.mark.parametrize("seed", [1, 2, 3, 4])
-def test_search_matches_enumeration_of_every_table(seed):
+@pytest.mark.parametrize("seed, window", [(1, 1.0), (2, 1.0), (3, 1.0), (4, 1.0), (4, 0.6), (1, 2.0)])
+def test_search_matches_enumeration_of_every_table(seed, window):
     # Two codes a state within 2 deg of its own phase, with gains spread over
-    # 4 dB, so that the gain window binds (seeds 1, 2 and 4). A table whose
+    # 4 dB, so that a 1 dB window binds (seeds 1, 2 and 4). A table whose
     # states take codes of states a different number of steps away spreads
     # its errors over 18.5 deg at least, which gives at least 3.27 deg rms,
     # above any table of own codes (at most 2 deg), and a table that moves
@@ -249,13 +249,13 @@ def test_search_matches_enumeration_of_every_table(seed):
     errors = rfmeas.wrap_deg(np.degrees(np.angle(states / states[0])) - 22.5 * np.arange(16)[:, None])
     phase = np.sqrt(((errors - errors.mean(axis=0)) ** 2).mean(axis=0))
     gain = np.std(20 * np.log10(np.abs(states)), axis=0)
-    within = gain <= 1.0
+    within = gain <= window
     best = phase[within].min()
 
-    table = search.search(search.Constellation(codes, s21))
-    print(f"seed {seed}: enumeration {best:.6f} deg, search {table.phase_rms_deg:.6f} deg")
+    table = search.search(search.Constellation(codes, s21), window)
+    print(f"seed {seed}, {window} dB: enumeration {best:.6f} deg, search {table.phase_rms_deg:.6f} deg")
     assert table.phase_rms_deg == pytest.approx(best, abs=1e-9)
-    assert table.gain_rms_db <= 1.0 + 1e-9
+    assert table.gain_rms_db <= window + 1e-9
 
 
 # Order of the constellation rows
