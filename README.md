@@ -124,8 +124,8 @@ equal figures, the one with the lower rms gain error, then with the lower code
 indices, is kept.
 
 The search is exact. A full constellation holds 224 codes (signed codes −7 to
-7 on each axis, without (0, 0)). Near a circle it takes under a second, and
-on random phases and gains about 11 s.
+7 on each axis, without (0, 0)), and the search takes about a second on one,
+even on random phases and gains.
 
 ```
 make table        # build/table/table.csv, model at 60 GHz, 25 °C, typical
