@@ -262,8 +262,14 @@ built. Its findings changed the work as follows.
    * - D4
      - The least-rms table on an ideal constellation is not the nominal one.
      - medium
-     - The code-table generator works within a gain window.
-     - Not built yet (``code_table`` in ``signoff/pending``).
+     - The code-table generator minimises the rms phase error among tables
+       whose rms gain error is at most 1.0 dB.
+     - The table tests in ``tests/``: on the ideal linear constellation the
+       search must return the hand-computed table of 0.462° and 0.923 dB
+       (against 2.874° and 0.209 dB for the nominal codes), which a separate
+       enumeration in the test also finds; with the Q axis turned by 10° it
+       must return 0.847° against 4.270°. Both pass in CI. The table from the
+       model's own constellation is listed in ``signoff/pending``.
    * - D5
      - The rule on Nx forbids Nx = 1 units.
      - low
