@@ -11,7 +11,7 @@ PYTHON_EXE ?= $(PYTHON)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup netlists benches sim states table table-map touchstone test signoff noise_contrib crossings route_inductance layout layout-png plots area clean
+.PHONY: setup netlists benches model sim states table table-map touchstone test signoff noise_contrib crossings route_inductance layout layout-png plots area clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -28,6 +28,13 @@ build/netlist/%.spice: cells/%.sch
 	@! grep -q "IS MISSING" $@ || { echo "missing symbol in $<"; exit 1; }
 
 benches: build/benches/codes_pwl.spice build/benches/nodeset.spice
+
+# Verilog-A model of the whole phase shifter
+model: build/model/rubiqa.osdi
+
+build/model/rubiqa.osdi: model/rubiqa.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 build/benches/codes_pwl.spice: scripts/codes.py scripts/rfmeas.py
 	@mkdir -p $(@D)
