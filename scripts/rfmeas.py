@@ -188,3 +188,13 @@ def law_phase_spread_deg(gains_by_code):
         relative = np.degrees(np.angle(gain / reference)) + (180.0 if code < 0 else 0.0)
         phases.append(float(wrap_deg(relative)))
     return float(max(phases) - min(phases))
+
+
+def phase_agreement_deg(model, reference):
+    """RMS difference of the state phases relative to state 0, model against reference, at one frequency."""
+    model = _complex_states(model)
+    reference = _complex_states(reference)
+    if model.shape != reference.shape or model.shape[1] != 1:
+        raise MeasurementError("the agreement is taken on the same states at one frequency")
+    difference = wrap_deg(np.degrees(np.angle(model / model[0]) - np.angle(reference / reference[0])))
+    return float(np.sqrt((difference ** 2).mean()))
