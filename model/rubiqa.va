@@ -73,7 +73,7 @@ module rubiqa(rf_in, out_p, out_n, vcc, gnd, iref, i_sign, i_mag2, i_mag1, i_mag
 
     real half_supply, s_i, b_i2, b_i1, b_i0, s_q, b_q2, b_q1, b_q0;
     real control_i, control_q, phase_i, phase_q, weight_i, weight_q;
-    real v_in, v_limited, tau_split, in_phase, quadrature, angle_i, angle_q, rotated_i, rotated_q;
+    real v_in, v_limited, split_i, split_q, in_phase, quadrature, angle_i, angle_q, rotated_i, rotated_q;
     real delayed_i, delayed_q;
     real emf, i_bias;
 
@@ -99,13 +99,13 @@ module rubiqa(rf_in, out_p, out_n, vcc, gnd, iref, i_sign, i_mag2, i_mag1, i_mag
                     + b_q2 * ((1 - b_q1) * ((1 - b_q0) * control_q4 + b_q0 * control_q5)
                               + b_q1 * ((1 - b_q0) * control_q6 + b_q0 * control_q7));
         phase_i = (1 - b_i2) * ((1 - b_i1) * ((1 - b_i0) * phase_i0 + b_i0 * phase_i1)
-                                  + b_i1 * ((1 - b_i0) * phase_i2 + b_i0 * phase_i3))
-                    + b_i2 * ((1 - b_i1) * ((1 - b_i0) * phase_i4 + b_i0 * phase_i5)
-                              + b_i1 * ((1 - b_i0) * phase_i6 + b_i0 * phase_i7));
+                                + b_i1 * ((1 - b_i0) * phase_i2 + b_i0 * phase_i3))
+                  + b_i2 * ((1 - b_i1) * ((1 - b_i0) * phase_i4 + b_i0 * phase_i5)
+                            + b_i1 * ((1 - b_i0) * phase_i6 + b_i0 * phase_i7));
         phase_q = (1 - b_q2) * ((1 - b_q1) * ((1 - b_q0) * phase_q0 + b_q0 * phase_q1)
-                                  + b_q1 * ((1 - b_q0) * phase_q2 + b_q0 * phase_q3))
-                    + b_q2 * ((1 - b_q1) * ((1 - b_q0) * phase_q4 + b_q0 * phase_q5)
-                              + b_q1 * ((1 - b_q0) * phase_q6 + b_q0 * phase_q7));
+                                + b_q1 * ((1 - b_q0) * phase_q2 + b_q0 * phase_q3))
+                  + b_q2 * ((1 - b_q1) * ((1 - b_q0) * phase_q4 + b_q0 * phase_q5)
+                            + b_q1 * ((1 - b_q0) * phase_q6 + b_q0 * phase_q7));
 
         // Quad gain, a tanh of the control, negative with the sign pin high
         weight_i = (1 - 2 * s_i) * tanh(control_i);
@@ -125,11 +125,12 @@ module rubiqa(rf_in, out_p, out_n, vcc, gnd, iref, i_sign, i_mag2, i_mag1, i_mag
 
         // Split into I and Q with two first-order all-passes, whose phases
         // differ by 90 degrees at f_split and stay flat to second order around it
-        tau_split = tan(3 * `M_PI / 8) / (2 * `M_PI * f_split);
+        split_i = tan(3 * `M_PI / 8) / (2 * `M_PI * f_split);
+        split_q = 1 / (tan(3 * `M_PI / 8) * 2 * `M_PI * f_split);
         I(allpass_i, gnd) <+ V(allpass_i, gnd) - v_limited;
-        I(allpass_i, gnd) <+ tau_split * ddt(V(allpass_i, gnd));
+        I(allpass_i, gnd) <+ split_i * ddt(V(allpass_i, gnd));
         I(allpass_q, gnd) <+ V(allpass_q, gnd) - v_limited;
-        I(allpass_q, gnd) <+ ddt(V(allpass_q, gnd)) / (tan(3 * `M_PI / 8) * 2 * `M_PI * f_split);
+        I(allpass_q, gnd) <+ split_q * ddt(V(allpass_q, gnd));
         in_phase = 2 * V(allpass_i, gnd) - v_limited;
         quadrature = 2 * V(allpass_q, gnd) - v_limited;
 

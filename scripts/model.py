@@ -1,4 +1,4 @@
-"""Verilog-A model of Rubiqa, fitted to the transistors at one corner and compared with them."""
+"""Model testbench: fit to the transistors and comparison."""
 
 import argparse
 import json
@@ -81,22 +81,23 @@ def chain_deck(root, header, cells):
 
 
 def law_deck(root, header, cells, path):
-    """60 GHz gain of every code of one path at the interpolator's input, the other path at code 0.
+    """60 GHz gain of every code of one path in the chain, the other path at code 0.
 
-    The block's seeds hold the I codes with Q at 0. Q codes start from the seed
-    of code 0, which differs from their solution only in the Q DAC's nodes.
+    Each code starts from the seed of the axis state of its sign. The chain is
+    used rather than the interpolator block, because the block's law, driven
+    from a 100 ohm port, put the model 0.68 deg from the chain at typical and
+    the chain's own law 0.26 deg.
     """
-    body = [f".include {root}/benches/{name}" for name in ("code_drivers.spice", "codes_dc.spice", "block.spice")]
-    body += [f".include {root}/build/benches/nodeset_block.spice", "vsupply vcc 0 dc {vdd}",
-             "iref_bench vcc iref dc 100u"] + ports(f"{path}_p", f"{path}_n", 100)
     other = "q" if path == "i" else "i"
-    seed = '"$&k"' if path == "i" else '"7"'
+    positive, negative = (0, 8) if path == "i" else (4, 12)
     control = ["let k = 0", f"while k < {len(CODES)}", f"let code_{path} = k - 7", f"let code_{other} = 0",
-               f".include {root}/build/benches/seed_corner.ctl", f"set seed = {seed}",
+               f".include {root}/build/benches/seed_corner.ctl", f"let seed_index = {positive}",
+               f"if code_{path} lt 0", f"  let seed_index = {negative}", "end", 'set seed = "$&seed_index"',
                "alterparam seed_state = $seed", "reset", f".include {root}/benches/code.ctl",
-               "sp lin 3 59G 61G", 'set code = "$&k"', f"wrdata law_{path}_{{$code}}.txt S_2_1",
+               "sp lin 1 60G 60G", 'set code = "$&k"', f"wrdata law_{path}_{{$code}}.txt S_2_1",
                "let k = k + 1", "end"]
-    return deck(f"Rubiqa {path.upper()} gain law for the model fit", header, cells, body, control)
+    return deck(f"Rubiqa {path.upper()} gain law for the model fit", header, cells,
+                chain_sources(root) + ports("rf_in", "0", 50), control)
 
 
 def noise_body():
@@ -217,7 +218,7 @@ def fit(folder):
     # Input and output impedance at 60 GHz
     impedance = modelfit.input_impedance(np.mean(s11[:, index]))
     parameters.update(modelfit.input_elements(impedance, CENTRE_HZ))
-    output_admittance = 1 / modelfit.input_impedance(s22[index], z0=modelfit.LOAD_OHM)
+    output_admittance = 1 / modelfit.input_impedance(s22[index], z0=modelfit.LOAD_OHM, port="parameter r_out: S22")
     if output_admittance.real <= 0:
         raise modelfit.FitError("parameter r_out: the output has no positive resistance")
     parameters["r_out"] = float(1 / output_admittance.real)

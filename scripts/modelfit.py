@@ -68,11 +68,11 @@ def check(parameters):
     return parameters
 
 
-def input_impedance(s11, z0=SOURCE_OHM):
-    s11 = complex(s11)
-    if not np.isfinite(s11) or abs(s11) >= 1:
-        raise FitError(f"S11 {s11:.4g} gives no passive input impedance")
-    return z0 * (1 + s11) / (1 - s11)
+def input_impedance(reflection, z0=SOURCE_OHM, port="S11"):
+    reflection = complex(reflection)
+    if not np.isfinite(reflection) or abs(reflection) >= 1:
+        raise FitError(f"{port} {reflection:.4g} gives no passive impedance")
+    return z0 * (1 + reflection) / (1 - reflection)
 
 
 def input_elements(impedance, frequency):

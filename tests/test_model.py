@@ -110,7 +110,7 @@ def test_fit_names_a_parameter_out_of_range(tmp_path):
         columns = post.read_wrdata(path)
         write_wrdata(path, {"frequency": columns["frequency"].real, "S_1_1": columns["s_1_1"],
                             "S_2_1": columns["s_2_1"], "S_2_2": np.full(SWEEP_HZ.size, -1.5 + 0j)})
-    with pytest.raises(modelfit.FitError, match="S11|r_out"):
+    with pytest.raises(modelfit.FitError, match="r_out"):
         model.fit(tmp_path)
 
 
