@@ -25,6 +25,7 @@ LEVELS_DBM = (-30.0, -5.0)
 WINDOW_S = (0.2e-9, 0.5e-9)
 REFERENCE_A = 100e-6
 CARD_NAME = "rubiqa_fit"
+PORTS = ["vport_in rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport_out out_p out_n dc 0 ac 0 portnum 2 z0 100"]
 
 # Printed name and scale of each parameter, for figures in customary units
 PRINTED = {
@@ -58,11 +59,6 @@ def chain_sources(root):
             "vsupply vcc 0 dc {vdd}", "iref_bench vcc iref dc 100u"]
 
 
-def ports(input_plus, input_minus, input_ohm):
-    return [f"vport_in {input_plus} {input_minus} dc 0 ac 1 portnum 1 z0 {input_ohm}",
-            "vport_out out_p out_n dc 0 ac 0 portnum 2 z0 100"]
-
-
 def states_loop(root, body, seeded=True):
     """Control lines that run body in each nominal state."""
     lines = ["let k = 0", f"while k < {STATES}"]
@@ -77,7 +73,7 @@ def chain_deck(root, header, cells):
     body = ["if k eq 0", "  op", "  print v(vcc) v(out_p) v(out_n) v(iref) > chain_op.txt", "end",
             f"sp {SWEEP}", 'set state = "$&k"', "wrdata chain_{$state}.txt S_1_1 S_2_1 S_2_2"]
     return deck("Rubiqa chain for the model fit", header, cells,
-                chain_sources(root) + ports("rf_in", "0", 50), states_loop(root, body))
+                chain_sources(root) + PORTS, states_loop(root, body))
 
 
 def law_deck(root, header, cells, path):
@@ -97,7 +93,7 @@ def law_deck(root, header, cells, path):
                "sp lin 1 60G 60G", 'set code = "$&k"', f"wrdata law_{path}_{{$code}}.txt S_2_1",
                "let k = k + 1", "end"]
     return deck(f"Rubiqa {path.upper()} gain law for the model fit", header, cells,
-                chain_sources(root) + ports("rf_in", "0", 50), control)
+                chain_sources(root) + PORTS, control)
 
 
 def noise_body():
@@ -136,7 +132,7 @@ def compression_deck(root, header, cells):
                 chain_sources(root) + compression_body(), compression_control(root, True, "compression"))
 
 
-def model_instance(root, osdi, card):
+def model_instance(root, card):
     return [f".include {card}", f".include {root}/benches/code_drivers.spice", f".include {root}/benches/codes_dc.spice",
             "vsupply vcc 0 dc {vdd}", "iref_bench vcc iref dc 100u",
             f"ndut rf_in out_p out_n vcc 0 iref i_sign i_mag2 i_mag1 i_mag0 q_sign q_mag2 q_mag1 q_mag0 {CARD_NAME}"]
@@ -146,15 +142,15 @@ def model_decks(root, header, osdi, card):
     """The model's own S-parameter, noise and compression decks, as the transistors' were run."""
     load = ["* Load the compiled model before the netlist is read", ".control", f"pre_osdi {osdi}", ".endc"]
     sparameters = deck("Rubiqa model S-parameters", header, None,
-                       load + model_instance(root, osdi, card) + ports("rf_in", "0", 50),
+                       load + model_instance(root, card) + PORTS,
                        states_loop(root, [f"sp {SWEEP}", 'set state = "$&k"',
                                           "wrdata model_{$state}.txt S_1_1 S_2_1"], seeded=False))
     noise = deck("Rubiqa model noise of state 0", header, None,
-                 load + model_instance(root, osdi, card) + noise_body() + [".option sparse"],
+                 load + model_instance(root, card) + noise_body() + [".option sparse"],
                  ["let k = 0", f".include {root}/benches/state.ctl", "noise v(out_p,out_n) vsource lin 1 60G 60G",
                   "wrdata model_noise_0.txt inoise_spectrum onoise_spectrum"])
     compression = deck("Rubiqa model compression of state 0", header, None,
-                       load + model_instance(root, osdi, card) + compression_body(),
+                       load + model_instance(root, card) + compression_body(),
                        compression_control(root, False, "model_compression"))
     return {"model_sparam.sp": sparameters, "model_noise.sp": noise, "model_compression.sp": compression}
 
