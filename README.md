@@ -79,13 +79,80 @@ The 16 nominal states at 60 GHz, extracted core, typical (`make states` after
 | 14 | 315.0 | 5 | -5 | -5.19 | -2.24 |
 | 15 | 337.5 | 6 | -3 | -5.94 | -6.26 |
 
-The model, the datasheet and the two circuit faults are not built yet, so
-no code table has been made from the model. Every open item, with its figure
-and reason, is in `signoff/pending`.
+The datasheet is not written yet. Every open item, with its figure and
+reason, is in `signoff/pending`.
+
+## Model
+
+`model/rubiqa.va` is a Verilog-A model of the whole phase shifter for
+OpenVAF. Its ports are those of `rubiqa`, in the same order, and `make model`
+compiles it to `build/model/rubiqa.osdi`. The model holds:
+
+- the input impedance, as a series resistance and a series inductance or
+  capacitance that give the chain's S11 at 60 GHz;
+- an input-referred noise voltage, and a tanh compression of the input voltage;
+- a quadrature split made of two first-order all-passes, exactly 90° apart at
+  60 GHz and flat to second order around it;
+- the quadrature amplitude and phase imbalance, and a delay (a first-order
+  all-pass) and a pole in each of the I and Q paths;
+- the gain of each path as tanh of the predistorted control of its code
+  magnitude, with that magnitude's own insertion phase, and the sign pin's
+  inversion;
+- a differential output source with its output resistance, whose common mode
+  sits `v_drop` below vcc, and a resistive load on `iref`.
+
+The code pins are read as smooth levels against vcc/2, so the model holds no
+event and runs in AC, noise and transient analyses alike. It has no
+temperature law, so a card describes the corner that it was fitted at.
+
+The `model` testbench (`scripts/model.py`) characterises the transistors at its
+corner, with the interpolator extracted. It runs the 16 nominal states from 57
+to 64 GHz, the 60 GHz gain of every I code and every Q code in the chain with
+the other path at code 0, the noise of state 0 at 60 GHz, and state 0 at −30
+and −5 dBm. It then fits the parameters, writes the card
+(`rubiqa_card.spice`) and the parameters with their units
+(`rubiqa_card.json`) into its run folder, runs the model in the same
+testbenches and prints the comparison with every parameter. A parameter that
+is not finite or lies outside its physical range stops the testbench with an
+error that names it. The gain of magnitude m is taken from codes +m and −m
+together, so an offset common to both signs drops out. Only the difference of
+the two paths' delays and of their poles can be seen in the chain, so the path
+with the smaller of each gets zero.
+
+Results, each corner from its own run of
+`signoff sim signoff/rubiqa.toml model --corner CORNER` (interpolator
+extracted, the other blocks as schematics):
+
+| Figure | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| Phase agreement at 60 GHz (`phase_agreement_deg`) | at most 3° at typical | 0.26° | 0.24° | 0.24° | 0.28° | 0.20° |
+| Phase agreement at 57 GHz | | 1.08° | 1.32° | 1.29° | 0.36° | 0.31° |
+| Phase agreement at 64 GHz | | 0.87° | 1.46° | 1.10° | 0.36° | 0.26° |
+| Model's own rms phase error at 60 GHz | at most 7° | 3.39° | 3.24° | 4.45° | 3.32° | 4.01° |
+| Transistors' rms phase error at 60 GHz | | 3.52° | 3.42° | 4.66° | 3.30° | 4.06° |
+| Mean gain at 60 GHz, model and transistors | | −5.90, −5.83 dB | −7.32, −7.21 dB | −9.51, −9.41 dB | −2.88, −2.84 dB | −5.14, −5.10 dB |
+| Compression at −5 dBm, model and transistors | | 1.10, 1.12 dB | 1.02, 1.02 dB | 0.51, 0.52 dB | 2.26, 2.31 dB | 1.20, 1.21 dB |
+| Testbench time on one core | | 144 s | 142 s | 117 s | 150 s | 156 s |
+
+The noise figure of state 0 is reproduced exactly, since the input noise is
+fitted to it. The model matches the ratio of the two paths best at 60 GHz,
+where the fit weights it most. Over the band the chain's quadrature and
+amplitude ratio bend (at typical the Q path leads by 89.9°, 91.6° and 89.7° at
+57, 60 and 64 GHz), which one delay and one pole a path follow only on
+average. The agreement at the band edges is therefore up to 1.5°, against
+0.3° at 60 GHz.
+
+Run the compiled model over all 256 codes at one frequency (the columns are
+`code_i,code_q,s21_real,s21_imag,i_sign,q_sign`, and +0 and −0 are both code
+0 with their sign bits kept):
+
+```
+python3 scripts/constellation.py --card CARD --frequency 60e9 --temperature 25 --output constellation.csv
+```
 
 ## Running it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice and
+You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, OpenVAF and
 `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS from
 `signoff` is signed off; SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`. Python 3 with pip is used for the measurement scripts.
@@ -182,9 +249,10 @@ the same machine, most of it the `function` transient.
 |---|---|
 | `cells/` | Leaf schematics (xschem): `balun`, `hybrid`, `interpolator`, `predistortion`, `dac`, `bias`, and the inductor symbol |
 | `layout/` | Magic script that draws the interpolator core |
+| `model/` | Verilog-A model of the whole phase shifter |
 | `spice/` | Top level `rubiqa` with estimated wire loads, the inductor model (Q = 13 at 60 GHz) and the wire-load switch for the schematic or extracted core |
 | `benches/` | ngspice testbenches, their shared fixture, and the configurations of the runs outside sign-off (crossing corners, core as a schematic) |
-| `scripts/` | Figures from the testbench data, the code-pin drivers, the operating-point seed, the state table, the noise contributions, the route inductance and the layout picture |
+| `scripts/` | Figures from the testbench data, the code-pin drivers, the operating-point seed, the state table, the noise contributions, the route inductance, the layout picture, the datasheet plots, the area estimate, the model fit and the model's constellation |
 | `table/` | Code-table search, its map over frequency and temperature, and the Touchstone writer |
 | `signoff/` | Sign-off configurations (`rubiqa`, `interpolator`), the locked limits and the pending list |
 | `doc/` | Design review, design failures, layout, noise and crossing runs |
@@ -212,6 +280,10 @@ from a 100 µA bench source. The figures follow these definitions.
   0.5 dB wide, and the figure is interpolated in it. Without compression the
   highest level is printed as a lower bound.
 - Stability: the Edwards-Sinsky µ factor from 1 to 150 GHz in all 16 states.
+- Model agreement: the phase of each state relative to state 0, model less
+  transistors, as an rms over the 16 states at 60 GHz (57 and 64 GHz are
+  printed beside it). The model's own phase error is taken as for the
+  transistors, at 60 GHz only.
 - Quadrature: S21 of state 4 (Q alone at full scale) over S21 of state 0 (I
   alone), from 57 to 64 GHz. The quadrature error is its phase less 90° and
   the amplitude error its magnitude in dB, each the worst over the band.
