@@ -23,13 +23,13 @@ module rubiqa(rf_in, out_p, out_n, vcc, gnd, iref, i_sign, i_mag2, i_mag1, i_mag
 
     // Quadrature split and the two paths
     parameter real f_split = 60e9 from (0:inf);             // Hz, where the split is exactly 90 degrees
-    parameter real phase_imbalance = 0 from (-90:90);       // deg, Q against I, less 90
-    parameter real amplitude_imbalance = 0 from (-20:20);   // dB, Q over I
+    parameter real phase_imbalance = 0 from (-90:90);       // deg, Q against I, less 90, at f_split
+    parameter real amplitude_imbalance = 0 from (-20:20);   // dB, Q over I, at f_split
     parameter real delay_i = 0 from [0:inf);                // s, I path
     parameter real delay_q = 0 from [0:inf);                // s, Q path
     parameter real tau_i = 0 from [0:inf);                  // s, one-pole time constant of the I path
     parameter real tau_q = 0 from [0:inf);                  // s, one-pole time constant of the Q path
-    parameter real gain = 1 from (0:inf);                   // V/V, output EMF per input volt at full steering
+    parameter real gain = 1 from (0:inf);                   // V/V, output EMF per input volt at full steering, at f_split
 
     // Predistorted quad control of each magnitude, in units of 2 VT, and its insertion phase (deg)
     parameter real control_i0 = 0.0 from [0:inf);
@@ -74,7 +74,7 @@ module rubiqa(rf_in, out_p, out_n, vcc, gnd, iref, i_sign, i_mag2, i_mag1, i_mag
     real half_supply, s_i, b_i2, b_i1, b_i0, s_q, b_q2, b_q1, b_q0;
     real control_i, control_q, phase_i, phase_q, weight_i, weight_q;
     real v_in, v_limited, split_i, split_q, in_phase, quadrature, angle_i, angle_q, rotated_i, rotated_q;
-    real delayed_i, delayed_q;
+    real omega_split, shift_i, shift_q, loss_i, loss_q, delayed_i, delayed_q;
     real emf, i_bias;
 
     analog begin
@@ -107,10 +107,6 @@ module rubiqa(rf_in, out_p, out_n, vcc, gnd, iref, i_sign, i_mag2, i_mag1, i_mag
                   + b_q2 * ((1 - b_q1) * ((1 - b_q0) * phase_q4 + b_q0 * phase_q5)
                             + b_q1 * ((1 - b_q0) * phase_q6 + b_q0 * phase_q7));
 
-        // Quad gain, a tanh of the control, negative with the sign pin high
-        weight_i = (1 - 2 * s_i) * tanh(control_i);
-        weight_q = (1 - 2 * s_q) * tanh(control_q) * pow(10, amplitude_imbalance / 20);
-
         // Input impedance
         I(rf_in, input_series) <+ V(rf_in, input_series) / r_in;
         V(input_series, input_shunt) <+ l_in * ddt(I(input_series, input_shunt));
@@ -134,9 +130,18 @@ module rubiqa(rf_in, out_p, out_n, vcc, gnd, iref, i_sign, i_mag2, i_mag1, i_mag
         in_phase = 2 * V(allpass_i, gnd) - v_limited;
         quadrature = 2 * V(allpass_q, gnd) - v_limited;
 
+        // Phase lag and gain of each path's delay and pole at f_split. They are
+        // taken out below, so that the imbalance, the insertion phases and the
+        // gain hold exactly at f_split and the filters only shape the band.
+        omega_split = 2 * `M_PI * f_split;
+        shift_i = 2 * atan(omega_split * delay_i / 2) + atan(omega_split * tau_i);
+        shift_q = 2 * atan(omega_split * delay_q / 2) + atan(omega_split * tau_q);
+        loss_i = sqrt(1 + pow(omega_split * tau_i, 2));
+        loss_q = sqrt(1 + pow(omega_split * tau_q, 2));
+
         // Rotate each path by its code's insertion phase, and Q also by the imbalance
-        angle_i = phase_i * `M_PI / 180;
-        angle_q = (phase_imbalance + phase_q) * `M_PI / 180;
+        angle_i = phase_i * `M_PI / 180 + shift_i;
+        angle_q = (phase_imbalance + phase_q) * `M_PI / 180 + shift_q;
         rotated_i = in_phase * cos(angle_i) + quadrature * sin(angle_i);
         rotated_q = quadrature * cos(angle_q) - in_phase * sin(angle_q);
 
@@ -153,6 +158,10 @@ module rubiqa(rf_in, out_p, out_n, vcc, gnd, iref, i_sign, i_mag2, i_mag1, i_mag
         I(pole_i, gnd) <+ tau_i * ddt(V(pole_i, gnd));
         I(pole_q, gnd) <+ V(pole_q, gnd) - delayed_q;
         I(pole_q, gnd) <+ tau_q * ddt(V(pole_q, gnd));
+
+        // Quad gain, a tanh of the control, negative with the sign pin high
+        weight_i = (1 - 2 * s_i) * tanh(control_i) * loss_i;
+        weight_q = (1 - 2 * s_q) * tanh(control_q) * loss_q * pow(10, amplitude_imbalance / 20);
 
         // Sum both paths into the differential output source
         emf = gain * (weight_i * V(pole_i, gnd) + weight_q * V(pole_q, gnd));

@@ -121,15 +121,24 @@ def path_transfers(parameters, frequency, insertion_i=0.0, insertion_q=0.0):
     omega_split = 2 * math.pi * parameters["f_split"]
     in_phase = _allpass(s, split / omega_split)
     quadrature = _allpass(s, 1 / (split * omega_split))
-    phase_i = math.radians(insertion_i)
-    phase_q = math.radians(parameters["phase_imbalance"] + insertion_q)
+    lag_i, loss_i = filter_at_split(parameters, "i")
+    lag_q, loss_q = filter_at_split(parameters, "q")
+    phase_i = math.radians(insertion_i) + lag_i
+    phase_q = math.radians(parameters["phase_imbalance"] + insertion_q) + lag_q
     rotated_i = in_phase * math.cos(phase_i) + quadrature * math.sin(phase_i)
     rotated_q = quadrature * math.cos(phase_q) - in_phase * math.sin(phase_q)
 
-    path_i = rotated_i * _allpass(s, parameters["delay_i"] / 2) / (1 + s * parameters["tau_i"])
-    path_q = rotated_q * _allpass(s, parameters["delay_q"] / 2) / (1 + s * parameters["tau_q"])
+    path_i = rotated_i * _allpass(s, parameters["delay_i"] / 2) / (1 + s * parameters["tau_i"]) * loss_i
+    path_q = rotated_q * _allpass(s, parameters["delay_q"] / 2) / (1 + s * parameters["tau_q"]) * loss_q
     scale = divider * parameters["gain"]
     return scale * path_i, scale * path_q * 10 ** (parameters["amplitude_imbalance"] / 20)
+
+
+def filter_at_split(parameters, path):
+    """Phase lag (rad) and inverse gain of a path's delay and pole at f_split, which the model takes out."""
+    omega = 2 * math.pi * parameters["f_split"]
+    delay, tau = parameters[f"delay_{path}"], parameters[f"tau_{path}"]
+    return 2 * math.atan(omega * delay / 2) + math.atan(omega * tau), math.hypot(1.0, omega * tau)
 
 
 def model_s21(parameters, frequency, code_i, code_q):

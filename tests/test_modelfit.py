@@ -240,3 +240,15 @@ def test_phase_agreement_fails_on_unequal_or_garbled_states():
     garbled[3] = np.nan
     with pytest.raises(rfmeas.MeasurementError):
         rfmeas.phase_agreement_deg(garbled, reference)
+
+
+def test_imbalance_and_gain_hold_at_60ghz_whatever_the_filters():
+    plain = parameters(phase_imbalance=2.0, amplitude_imbalance=1.0)
+    filtered = parameters(phase_imbalance=2.0, amplitude_imbalance=1.0, delay_q=1.5e-12, tau_i=2e-12, tau_q=0.5e-12)
+    for code in ((7, 0), (0, 7), (3, -6)):
+        assert modelfit.model_s21(filtered, 60e9, *code) / modelfit.model_s21(plain, 60e9, *code) == \
+            pytest.approx(modelfit.model_s21(filtered, 60e9, 7, 0) / modelfit.model_s21(plain, 60e9, 7, 0))
+    assert abs(modelfit.model_s21(filtered, 60e9, 7, 0)) == pytest.approx(abs(modelfit.model_s21(plain, 60e9, 7, 0)))
+    # Off 60 GHz the filters do act
+    ratio = modelfit.model_s21(filtered, 64e9, 0, 7) / modelfit.model_s21(filtered, 64e9, 7, 0)
+    assert abs(np.degrees(np.angle(ratio)) - 92.0) > 0.5
