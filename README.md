@@ -93,8 +93,9 @@ compiles it to `build/model/rubiqa.osdi`. The model holds:
 - an input-referred noise voltage, and a tanh compression of the input voltage;
 - a quadrature split made of two first-order all-passes, exactly 90° apart at
   60 GHz and flat to second order around it;
-- the quadrature amplitude and phase imbalance, and a delay (a first-order
-  all-pass) and a pole in each of the I and Q paths;
+- the quadrature amplitude and phase imbalance at 60 GHz, and a delay (a
+  first-order all-pass) and a pole in each of the I and Q paths, whose phase
+  and gain at 60 GHz are taken out so that they only shape the band around it;
 - the gain of each path as tanh of the predistorted control of its code
   magnitude, with that magnitude's own insertion phase, and the sign pin's
   inversion;
@@ -125,14 +126,15 @@ extracted, the other blocks as schematics):
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Phase agreement at 60 GHz (`phase_agreement_deg`) | at most 3° at typical | 0.26° | 0.24° | 0.24° | 0.28° | 0.20° |
-| Phase agreement at 57 GHz | | 1.08° | 1.32° | 1.29° | 0.36° | 0.31° |
-| Phase agreement at 64 GHz | | 0.87° | 1.46° | 1.10° | 0.36° | 0.26° |
-| Model's own rms phase error at 60 GHz | at most 7° | 3.39° | 3.24° | 4.45° | 3.32° | 4.01° |
+| Phase agreement at 60 GHz (`phase_agreement_deg`) | at most 3° at typical | 0.26° | 0.24° | 0.24° | 0.29° | 0.21° |
+| Phase agreement at 57 GHz | | 1.06° | 1.48° | 1.31° | 0.36° | 0.31° |
+| Phase agreement at 64 GHz | | 0.92° | 1.22° | 1.07° | 0.35° | 0.26° |
+| Model's own rms phase error at 60 GHz | at most 7° | 3.40° | 3.24° | 4.45° | 3.33° | 4.01° |
 | Transistors' rms phase error at 60 GHz | | 3.52° | 3.42° | 4.66° | 3.30° | 4.06° |
-| Mean gain at 60 GHz, model and transistors | | −5.90, −5.83 dB | −7.32, −7.21 dB | −9.51, −9.41 dB | −2.88, −2.84 dB | −5.14, −5.10 dB |
-| Compression at −5 dBm, model and transistors | | 1.10, 1.12 dB | 1.02, 1.02 dB | 0.51, 0.52 dB | 2.26, 2.31 dB | 1.20, 1.21 dB |
-| Testbench time on one core | | 144 s | 142 s | 117 s | 150 s | 156 s |
+| Mean gain at 60 GHz, model and transistors | | −5.89, −5.83 dB | −7.32, −7.21 dB | −9.51, −9.41 dB | −2.87, −2.84 dB | −5.14, −5.10 dB |
+| Compression at −5 dBm, model and transistors | | 1.10, 1.12 dB | 1.02, 1.02 dB | 0.51, 0.52 dB | 2.29, 2.31 dB | 1.20, 1.21 dB |
+| Quadrature imbalance of the model at 60 GHz | | 0.85 dB, 1.28° | 1.07 dB, 2.78° | 0.95 dB, 3.50° | 0.67 dB, −4.34° | 0.65 dB, −3.28° |
+| Testbench time on one core | | 139 s | 130 s | 116 s | 137 s | 121 s |
 
 The noise figure of state 0 is reproduced exactly, since the input noise is
 fitted to it. The model matches the ratio of the two paths best at 60 GHz,
