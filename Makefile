@@ -66,7 +66,7 @@ states:
 
 # Code table from the model's constellation at 60 GHz, typical
 MODEL_RUN := build/signoff/sim/spec/model/typical
-MODEL_CARD ?= $(MODEL_RUN)/model.card
+MODEL_CARD ?= $(MODEL_RUN)/rubiqa_card.spice
 TABLE_DIR := build/table
 
 table:
