@@ -148,15 +148,18 @@ C {lab_pin.sym} 540 130 0 0 {name=l88 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 640 100 0 0 {name=CVM model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 640 70 0 0 {name=l89 sig_type=std_logic lab=vref_mag}
 C {lab_pin.sym} 640 130 0 0 {name=l90 sig_type=std_logic lab=gnd}
-T {Replica, one diode unit at 50 uA with the predistortion leg and the quad emitter drop (12.5 ohm at 375 uA) scaled to 50 uA} -200 240 0 0 0.2 0.2 {}
+T {Replica, one diode unit at 50 uA with the predistortion leg (rsil and rhigh) and the quad emitter drop (12.5 ohm at 375 uA) scaled to 50 uA} -200 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -100 300 0 0 {name=QPD model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -80 270 0 0 {name=l91 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -120 300 0 0 {name=l92 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -80 330 0 0 {name=l93 sig_type=std_logic lab=leg}
 C {lab_pin.sym} -80 300 0 0 {name=l94 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} -100 400 0 0 {name=RLEG w=0.5u l=55u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -100 400 0 0 {name=RLEG w=0.5u l=19.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 370 0 0 {name=l95 sig_type=std_logic lab=leg}
-C {lab_pin.sym} -100 430 0 0 {name=l96 sig_type=std_logic lab=quad}
+C {lab_pin.sym} -100 430 0 0 {name=l96 sig_type=std_logic lab=legm}
+C {sg13g2_pr/rhigh.sym} -220 500 0 0 {name=RLEGH w=4u l=1.07u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -220 470 0 0 {name=l204 sig_type=std_logic lab=legm}
+C {lab_pin.sym} -220 530 0 0 {name=l205 sig_type=std_logic lab=quad}
 C {sg13g2_pr/rsil.sym} -100 500 0 0 {name=RQE w=0.5u l=6.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 470 0 0 {name=l97 sig_type=std_logic lab=quad}
 C {lab_pin.sym} -100 530 0 0 {name=l98 sig_type=std_logic lab=rep}
