@@ -154,10 +154,10 @@ C {lab_pin.sym} -80 270 0 0 {name=l91 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -120 300 0 0 {name=l92 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -80 330 0 0 {name=l93 sig_type=std_logic lab=leg}
 C {lab_pin.sym} -80 300 0 0 {name=l94 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} -100 400 0 0 {name=RLEG w=0.5u l=19.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -100 400 0 0 {name=RLEG w=0.5u l=24.6u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 370 0 0 {name=l95 sig_type=std_logic lab=leg}
 C {lab_pin.sym} -100 430 0 0 {name=l96 sig_type=std_logic lab=legm}
-C {sg13g2_pr/rhigh.sym} -220 500 0 0 {name=RLEGH w=4u l=1.07u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -220 500 0 0 {name=RLEGH w=4u l=0.93u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -220 470 0 0 {name=l204 sig_type=std_logic lab=legm}
 C {lab_pin.sym} -220 530 0 0 {name=l205 sig_type=std_logic lab=quad}
 C {sg13g2_pr/rsil.sym} -100 500 0 0 {name=RQE w=0.5u l=6.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
