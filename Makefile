@@ -76,10 +76,16 @@ table:
 	  --output $(TABLE_DIR)/constellation_60ghz_25c.csv
 	$(PYTHON) -m table search $(TABLE_DIR)/constellation_60ghz_25c.csv --output $(TABLE_DIR)/table.csv
 
-# The same table over 57 to 64 GHz and -20 to 85 C, from the model at each point
+# The same table over 57 to 64 GHz and -20 to 85 C, from the model fitted at each temperature
+# (typical process and supply), since the model has no temperature law
+TEMPERATURE_RUN := build/signoff/model_temperatures
+
 table-map: table
-	$(PYTHON) -m table map --card $(MODEL_CARD) --table $(TABLE_DIR)/table.csv --output $(TABLE_DIR)/map.csv \
-	  --work $(TABLE_DIR)/map
+	signoff sim $(CONFIG) model --corner typical --samples 0 --at temp=-20,85 -j 2 --out $(TEMPERATURE_RUN)
+	$(PYTHON) -m table map --card 25=$(MODEL_CARD) \
+	  --card -20=$(TEMPERATURE_RUN)/spec/model/typical_temp_-20.0/rubiqa_card.spice \
+	  --card 85=$(TEMPERATURE_RUN)/spec/model/typical_temp_85.0/rubiqa_card.spice \
+	  --table $(TABLE_DIR)/table.csv --output $(TABLE_DIR)/map.csv --work $(TABLE_DIR)/map
 
 # One Touchstone file a nominal state from the typical sparam run
 touchstone:

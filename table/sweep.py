@@ -10,7 +10,6 @@ import numpy as np
 from table import search
 
 FREQUENCIES_HZ = np.arange(57e9, 64e9 + 1, 0.5e9)
-TEMPERATURES_C = (-20.0, 0.0, 25.0, 55.0, 85.0)
 CONSTELLATION = Path(__file__).resolve().parents[1] / "scripts" / "constellation.py"
 
 
@@ -19,7 +18,8 @@ class SweepError(ValueError):
 
 
 def add_arguments(parser):
-    parser.add_argument("--card", required=True, help="model card from the model testbench run")
+    parser.add_argument("--card", required=True, action="append",
+                        help="TEMPERATURE=CARD, a model card fitted at that temperature (C); once for each")
     parser.add_argument("--table", required=True, help="table CSV written by the search")
     parser.add_argument("--output", required=True, help="map CSV to write")
     parser.add_argument("--work", default="build/table/map", help="folder for the constellations")
@@ -36,10 +36,31 @@ def characterise(card, frequency, temperature, path):
     return search.read_constellation(path)
 
 
+def cards_by_temperature(entries):
+    """{temperature (C): card path} from TEMPERATURE=CARD entries, in rising temperature.
+
+    The model has no temperature law, so every temperature needs a card
+    fitted at that temperature.
+    """
+    cards = {}
+    for entry in entries:
+        temperature, separator, path = str(entry).partition("=")
+        try:
+            value = float(temperature)
+        except ValueError:
+            value = None
+        if not separator or value is None or not path:
+            raise SweepError(f"--card {entry}: give TEMPERATURE=CARD")
+        if value in cards:
+            raise SweepError(f"two cards for {value:g} C")
+        if not Path(path).is_file():
+            raise SweepError(f"{path}: model card is missing, run the model testbench first")
+        cards[value] = Path(path)
+    return dict(sorted(cards.items()))
+
+
 def main(args):
-    card = Path(args.card)
-    if not card.is_file():
-        raise SweepError(f"{card}: model card is missing, run the model testbench first")
+    cards = cards_by_temperature(args.card)
     if not CONSTELLATION.is_file():
         raise SweepError(f"{CONSTELLATION} is missing")
     codes = search.read_table(args.table)
@@ -47,7 +68,7 @@ def main(args):
     work.mkdir(parents=True, exist_ok=True)
 
     rows = []
-    for temperature in TEMPERATURES_C:
+    for temperature, card in cards.items():
         for frequency in FREQUENCIES_HZ:
             path = work / f"constellation_{frequency / 1e9:g}ghz_{temperature:g}c.csv"
             constellation = characterise(card, frequency, temperature, path)

@@ -387,15 +387,15 @@ def test_map_takes_the_table_over_every_point(tmp_path, monkeypatch):
     script.write_text(FAKE_MODEL)
     card = tmp_path / "model.card"
     card.write_text("fake\n")
+    cards = [f"-20={card}", f"0={card}"]
     table = tmp_path / "table.csv"
     values = constellation()
     search.write_table(search.search(as_constellation(values)), table)
     monkeypatch.setattr(sweep, "CONSTELLATION", script)
     monkeypatch.setattr(sweep, "FREQUENCIES_HZ", [57e9, 60e9, 64e9])
-    monkeypatch.setattr(sweep, "TEMPERATURES_C", [-20.0, 0.0])
 
     output = tmp_path / "map.csv"
-    args = type("Args", (), {"card": card, "table": table, "output": output, "work": tmp_path / "work"})
+    args = type("Args", (), {"card": cards, "table": table, "output": output, "work": tmp_path / "work"})
     assert sweep.main(args) == 0
     rows = list(csv.DictReader(output.open()))
     assert len(rows) == 6
@@ -409,7 +409,13 @@ def test_map_takes_the_table_over_every_point(tmp_path, monkeypatch):
 def test_map_refuses_a_missing_card(tmp_path):
     from table import sweep
 
-    args = type("Args", (), {"card": tmp_path / "none.card", "table": tmp_path / "table.csv",
+    args = type("Args", (), {"card": [f"25={tmp_path / 'none.card'}"], "table": tmp_path / "table.csv",
                              "output": tmp_path / "map.csv", "work": tmp_path})
     with pytest.raises(sweep.SweepError, match="model card is missing"):
         sweep.main(args)
+    card = tmp_path / "model.card"
+    card.write_text("fake\n")
+    for entries in ([str(card)], [f"warm={card}"], [f"25={card}", f"25.0={card}"]):
+        args.card = entries
+        with pytest.raises(sweep.SweepError):
+            sweep.main(args)
