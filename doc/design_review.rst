@@ -114,16 +114,20 @@ testbench). A later review of the plan added case 14.
      - A DAC bit with the wrong weight fails ``phase_error`` instead of the
        row that its fault names.
      - medium
-     - The fault is a bit that always splits equally: the I DAC's mag2 input
+     - The fault is a bit that always splits equally: the I DAC's mag1 input
        wired to gnd (``tests/faults/i_dac_bit.patch``).
      - ``[[fault]]`` ``i_dac_bit`` in ``signoff/rubiqa.toml``, which must fail
-       ``gain_error`` at a corner. At typical the fault gives 2.93 dB of rms
-       gain error against 0.44 dB without it (``signoff sim
-       signoff/rubiqa.toml sparam --corner typical`` on the patched copy). The
-       second circuit fault, four of the eight diode units in one bank of the
-       Q predistortion cell (``q_diode_bank``), must fail ``phase_error``: it
-       gives 16.6° against 3.76°. Its second entry, on the model's own phase
-       error, waits for the model and is listed in ``signoff/pending``.
+       ``gain_error``. On the patched copy the rms gain error is 1.45 to
+       1.65 dB at the five corners against 0.35 to 0.57 dB without it
+       (``signoff sim signoff/rubiqa.toml sparam``). The mag2 bit was tried
+       first and gave 2.9 dB at typical, but its operating point failed at
+       fast_cold, and a crash is no catch. The second circuit fault, four of
+       the eight diode units in one bank of the Q predistortion cell, must
+       fail ``phase_error`` (``q_diode_bank``) and the model's own phase
+       error (``q_diode_bank_model``), since the model fitted to the faulty
+       blocks carries the Q offset. Both are caught in the sign-off run:
+       16.0 to 16.9° of phase error at the five corners against 3.6 to 4.2°,
+       and 13.0 to 15.7° of the model's own phase error against 3.2 to 3.9°.
    * - 11
      - The HBTs' 5 ns thermal time constant leaves 1 ns states unsettled.
      - low

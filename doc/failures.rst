@@ -273,3 +273,34 @@ steps, and each state lasts 0.75 ns, measured from 0.55 ns after its code
 edge. The states settle within about 1° 0.65 ns after an edge at slow_hot,
 the slowest corner. ``function`` now takes about 9 minutes at typical.
 
+
+Gain law bowing with temperature
+--------------------------------
+
+With the extracted core the gain law of one VGA was 0.21 LSB from a straight
+line at typical but 0.47 LSB at slow_hot, 0.34 LSB at slow_cold and 0.34 LSB
+at fast_hot. It bowed compressive when hot (codes 4 to 6 high) and expansive
+when cold. The diode legs were all rsil, 648, 754 and 896 Ω at −20, 25 and
+85 °C in the kit's model (+3100 ppm/K), while the quad's own resistance, its
+12.5 Ω rsil unit resistor plus the ohmic emitter resistance, which falls with
+temperature, stays near 41 Ω at all three. The leg therefore rose 38 % against
+a flat quad. The best all-rsil leg at each corner barely moved in ohms, so the
+leg needed a material with a far smaller temperature coefficient but the same
+spread over the resistor corners as the quad's re follows the HBT corner.
+rppd alone (±10 %) did not spread enough: 0.42 LSB at fast_cold. Each leg is
+now rsil in series with rhigh (0.5 × 24.6 µm and 4 × 0.93 µm, 711 Ω at 25 °C),
+in the predistortion cell and in the bias replica alike. A first mix of 692 Ω
+straightened the law further but brought the slow_hot mean gain to −10.09 dB,
+since the compressive law had been worth about 0.5 dB there.
+
+The law is now 0.15, 0.24, 0.21, 0.17 and 0.09 LSB at typical, slow_cold,
+slow_hot, fast_cold and fast_hot (``signoff sim signoff/rubiqa.toml vga_law``
+at each corner). What remains at slow_cold is an S-shape that no single leg
+value removes. The price is margin elsewhere. The slow_hot mean gain is
+−9.94 dB, and at the crossings of the resistor corner against the HBT corner
+the law and the gain get worse, because the new leg follows the resistor
+corner more strongly than re follows the HBT corner (``crossing_gain`` in
+``signoff/pending``). The slow_hot tail current is also 10 % low (5.59 mA
+against 6.25 mA at typical), because the 20 tail units draw 18 µA of base
+current from the reference branch there. Base-current compensation of that
+mirror would win back about 0.9 dB at slow_hot and has not been built.
