@@ -72,7 +72,10 @@ def read_constellation(path, complete=True):
     """Codes and S21 from a CSV with columns code_i, code_q, s21_real, s21_imag (others ignored).
 
     With complete set, every code but (0, 0) must be there, so that a file cut
-    at a line end is refused too.
+    at a line end is refused too. Where the file also gives the sign pins
+    (i_sign, q_sign), as the model's constellation over all 256 pin settings
+    does, a zero magnitude with its sign pin high is the same code as with the
+    pin low, and only the row with the pin low is kept.
     """
     path = Path(path)
     if not path.is_file():
@@ -86,6 +89,7 @@ def read_constellation(path, complete=True):
     if missing:
         raise ConstellationError(f"{path}: header lacks column {', '.join(missing)}")
     index = [header.index(name) for name in REQUIRED_COLUMNS]
+    signs = [header.index(name) for name in ("i_sign", "q_sign")] if {"i_sign", "q_sign"} <= set(header) else None
 
     codes, s21, seen = [], [], {}
     for line_number, row in enumerate(rows[1:], start=2):
@@ -102,6 +106,13 @@ def read_constellation(path, complete=True):
             raise ConstellationError(f"{path}: line {line_number} has code ({code_i}, {code_q}) outside -7..7")
         if not np.isfinite(value.real) or not np.isfinite(value.imag):
             raise ConstellationError(f"{path}: line {line_number} has S21 that is not finite")
+        if signs:
+            try:
+                sign_i, sign_q = (int(row[i].strip()) for i in signs)
+            except ValueError:
+                raise ConstellationError(f"{path}: line {line_number} has a sign pin that is not 0 or 1") from None
+            if (code_i == 0 and sign_i) or (code_q == 0 and sign_q):
+                continue
         if (code_i, code_q) in seen:
             raise ConstellationError(
                 f"{path}: code ({code_i}, {code_q}) appears on lines {seen[code_i, code_q]} and {line_number}")

@@ -419,3 +419,29 @@ def test_map_refuses_a_missing_card(tmp_path):
         args.card = entries
         with pytest.raises(sweep.SweepError):
             sweep.main(args)
+
+
+def test_all_256_pin_settings_read_as_224_codes(tmp_path):
+    # The +0 and -0 pin settings of an axis are one code; the row with the sign pin low is kept
+    path = tmp_path / "pins.csv"
+    rows = ["code_i,code_q,s21_real,s21_imag,i_sign,q_sign"]
+    for sign_i in (0, 1):
+        for magnitude_i in range(8):
+            for sign_q in (0, 1):
+                for magnitude_q in range(8):
+                    code_i = -magnitude_i if sign_i else magnitude_i
+                    code_q = -magnitude_q if sign_q else magnitude_q
+                    value = (code_i + 1j * code_q) / 14 + (0.5 if (sign_i and not magnitude_i) else 0)
+                    rows.append(f"{code_i},{code_q},{value.real},{value.imag},{sign_i},{sign_q}")
+    path.write_text("\n".join(rows) + "\n")
+    found = search.read_constellation(path)
+    assert len(found.s21) == 224
+    zero_i = found.s21[[tuple(code) == (0, 3) for code in found.codes]][0]
+    assert zero_i == pytest.approx(3j / 14)
+    path.write_text("\n".join(row.rsplit(",", 2)[0] for row in rows) + "\n")
+    with pytest.raises(search.ConstellationError, match="appears on lines"):
+        search.read_constellation(path)
+    rows[5] = rows[5].rsplit(",", 1)[0] + ",x"
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(search.ConstellationError, match="sign pin"):
+        search.read_constellation(path)
