@@ -82,9 +82,9 @@ TEMPERATURE_RUN := build/signoff/model_temperatures
 
 table-map: table
 	signoff sim $(CONFIG) model --corner typical --samples 0 --at temp=-20,85 -j 2 --out $(TEMPERATURE_RUN)
-	$(PYTHON) -m table map --card 25=$(MODEL_CARD) \
-	  --card -20=$(TEMPERATURE_RUN)/spec/model/typical_temp_-20.0/rubiqa_card.spice \
-	  --card 85=$(TEMPERATURE_RUN)/spec/model/typical_temp_85.0/rubiqa_card.spice \
+	$(PYTHON) -m table map --card=25=$(MODEL_CARD) \
+	  --card=-20=$(TEMPERATURE_RUN)/spec/model/typical_temp_-20.0/rubiqa_card.spice \
+	  --card=85=$(TEMPERATURE_RUN)/spec/model/typical_temp_85.0/rubiqa_card.spice \
 	  --table $(TABLE_DIR)/table.csv --output $(TABLE_DIR)/map.csv --work $(TABLE_DIR)/map
 
 # One Touchstone file a nominal state from the typical sparam run
@@ -137,7 +137,7 @@ build/layout/interpolator.gds: layout/interpolator.tcl
 
 # Datasheet curves from the last sign-off run
 plots:
-	cd scripts && $(PYTHON) plots.py ../build/signoff/rubiqa/spec --output ../doc
+	cd scripts && $(PYTHON) plots.py ../build/signoff/rubiqa/spec --map ../$(TABLE_DIR)/map.csv --output ../doc
 
 # Area of the whole IP, from the drawn core's sign-off and the other blocks' netlists
 area: netlists

@@ -172,3 +172,327 @@ I gain, and ``i_sign`` high inverts it. Q is the same.
 The nominal codes alone leave 2.87° of rms phase error from their rounding. A
 code table chosen from all 256 codes can do better, and ``make table`` picks
 one from the model (see the code table below).
+
+Performance
+-----------
+
+Every figure below comes from one sign-off run, ``signoff run
+signoff/rubiqa.toml -j 8``, at the five corners of the specification. The
+interpolator core is simulated from its extracted layout (capacitance only),
+and the balun, hybrid, predistortion cells, DACs and bias from their
+schematics with estimated wire loads. The column "Kind" says so: "extracted"
+is this mix, and "model" is the Verilog-A model fitted at the same corner.
+Typical is tt, 3.3 V, 25 °C; slow is ss with the slow resistor, capacitor and
+HBT corners at 3.135 V, and fast is ff with the fast ones at 3.465 V; cold is
+−20 °C and hot 85 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+     - Kind, testbench
+   * - RMS phase error, 57 to 64 GHz (at most 7°)
+     - 3.61°
+     - 3.63°
+     - 4.15°
+     - 3.80°
+     - 3.59°
+     - extracted, ``sparam``
+   * - Same, worst of 20 mismatch samples (at most 7°)
+     - 6.04°
+     - 6.51°
+     - 6.48°
+     - 5.59°
+     - 5.47°
+     - extracted, ``sparam``
+   * - RMS gain error at 60 GHz (at most 1.0 dB)
+     - 0.42 dB
+     - 0.57 dB
+     - 0.52 dB
+     - 0.40 dB
+     - 0.35 dB
+     - extracted, ``sparam``
+   * - Mean gain at 60 GHz (at least −10 dB)
+     - −6.01 dB
+     - −6.76 dB
+     - −9.94 dB
+     - −2.78 dB
+     - −5.75 dB
+     - extracted, ``sparam``
+   * - S11, 57 to 64 GHz (at most −9 dB)
+     - −18.3 dB
+     - −17.7 dB
+     - −18.3 dB
+     - −14.4 dB
+     - −14.4 dB
+     - extracted, ``sparam``
+   * - Noise figure at 60 GHz, worst state (at most 16 dB)
+     - 15.75 dB
+     - **16.29 dB**
+     - **19.09 dB**
+     - 12.80 dB
+     - 15.55 dB
+     - extracted, ``noise``
+   * - Stability factor µ, 1 to 150 GHz (at least 1)
+     - 1.10
+     - 1.10
+     - 1.10
+     - 1.11
+     - 1.09
+     - extracted, ``stability``
+   * - States in their bins with live code switching (16)
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - extracted, ``function``
+   * - Highest HBT collector-emitter voltage (at most 1.5 V)
+     - 1.03 V
+     - 1.16 V
+     - 0.86 V
+     - 1.23 V
+     - 1.21 V
+     - extracted, ``function``
+   * - Gain law error of one VGA (project, at most 0.25 LSB)
+     - 0.15 LSB
+     - 0.24 LSB
+     - 0.21 LSB
+     - 0.17 LSB
+     - 0.09 LSB
+     - extracted, ``vga_law``
+   * - Quadrature error at the output (project, at most 3°)
+     - 1.55°
+     - **4.03°**
+     - **4.39°**
+     - **6.83°**
+     - **5.28°**
+     - extracted, ``quadrature``
+   * - I/Q amplitude error at the output (project, at most 0.5 dB)
+     - **1.04 dB**
+     - **1.17 dB**
+     - **1.05 dB**
+     - **0.84 dB**
+     - **0.84 dB**
+     - extracted, ``quadrature``
+   * - Model's own rms phase error at 60 GHz (project, at most 7°)
+     - 3.24°
+     - 3.44°
+     - 3.94°
+     - 3.39°
+     - 3.34°
+     - model, ``model``
+
+The figures specified at typical alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical
+     - Kind, testbench
+   * - Supply power
+     - at most 55 mW
+     - 53.6 mW
+     - extracted, ``power``
+   * - Input P1dB, 0° state
+     - at least −15 dBm
+     - −5.45 dBm
+     - extracted, ``p1db``
+   * - Noise figure, stretch
+     - at most 13 dB
+     - **15.75 dB**
+     - extracted, ``noise``
+   * - Phase drift from 25 to 85 °C, stretch
+     - at most 7°
+     - 0.55°
+     - extracted, ``drift``
+   * - Model against transistors, 16 state phases at 60 GHz
+     - at most 3° rms
+     - 0.26°
+     - model and extracted, ``model``
+   * - Gain left at code 0, worst of 20 mismatch samples (project)
+     - at most 0.37 LSB
+     - **0.42 LSB**
+     - extracted, ``vga_law``
+   * - Quadrature error, worst of 20 mismatch samples (project)
+     - at most 9°
+     - 7.58°
+     - extracted, ``quadrature``
+
+Figures in bold miss their limit. The noise figure at the slow corners, the
+quadrature error and amplitude, the stretch noise figure and the zero error of
+one mismatch sample are open, each with its reason in ``signoff/pending``. The
+16-state phase and gain at typical:
+
+.. image:: states.png
+   :width: 640
+
+The rms phase error against frequency at every corner, and the worst S11 of
+the 16 states:
+
+.. image:: phase_error.png
+   :width: 480
+
+.. image:: input_match.png
+   :width: 480
+
+The noise figure of each state. The axis states are the worst, because the
+idle VGA's quad adds its noise with no signal:
+
+.. image:: noise.png
+   :width: 480
+
+Model
+-----
+
+``model/rubiqa.va`` is a Verilog-A model of the whole phase shifter for
+OpenVAF, with the ports of ``rubiqa`` in the same order. It holds the input
+impedance and noise, a tanh input compression, the quadrature split with its
+amplitude and phase imbalance, a delay and a pole in each path, each path's
+gain as tanh of the predistorted control of its code magnitude, and the
+output source. The ``model`` testbench fits it at each corner from the
+transistors (extracted core) and compares the two. At typical the 16 state
+phases agree within 0.26° rms at 60 GHz, 1.06° at 57 GHz and 0.92° at 64 GHz
+(limit 3° at 60 GHz), and the model's own rms phase error is 3.24° against the
+transistors' 3.37° at 60 GHz (model testbench, same sign-off run). The model
+has no temperature law, so a card describes the corner that it was fitted at.
+
+.. image:: constellation.png
+   :width: 320
+
+Code table
+----------
+
+The nominal codes are not the best that the 256 codes allow. ``make table``
+characterises the typical model card over all 256 pin settings at 60 GHz and
+picks the 16 codes with the least rms phase error among the tables whose rms
+gain error is at most 1.0 dB. From the card of the sign-off run it gives
+0.87° and 0.99 dB, against 3.24° and 0.40 dB for the nominal codes (model):
+
+.. list-table:: Code table, 60 GHz, typical (model)
+   :header-rows: 1
+
+   * - State
+     - I
+     - Q
+     - State
+     - I
+     - Q
+   * - 0
+     - 7
+     - 1
+     - 8
+     - −7
+     - −1
+   * - 1
+     - 6
+     - 3
+     - 9
+     - −6
+     - −3
+   * - 2
+     - 4
+     - 4
+     - 10
+     - −4
+     - −4
+   * - 3
+     - 2
+     - 5
+     - 11
+     - −2
+     - −5
+   * - 4
+     - −1
+     - 7
+     - 12
+     - 1
+     - −7
+   * - 5
+     - −4
+     - 7
+     - 13
+     - 4
+     - −7
+   * - 6
+     - −5
+     - 4
+     - 14
+     - 5
+     - −4
+   * - 7
+     - −7
+     - 2
+     - 15
+     - 7
+     - −2
+
+``make table-map`` fits the model at −20 and 85 °C as well (typical process
+and supply, ``signoff sim signoff/rubiqa.toml model --corner typical --at
+temp=-20,85``) and evaluates that one table from 57 to 64 GHz at the three
+temperatures (model). Its rms phase error stays between 0.67° (60 GHz,
+−20 °C) and 1.25° (64 GHz, 85 °C), against 2.82° to 3.70° for the nominal
+codes. Its rms gain error, chosen at 0.99 dB, moves from 0.96 dB at −20 °C to
+1.02 dB at 85 °C, so at the hot end the table is 0.02 dB over the gain window
+that it was chosen within. Because the table sits on the edge of that window,
+a table chosen with some margin under 1.0 dB would hold it over temperature;
+this was not run.
+
+.. image:: table_map.png
+   :width: 640
+
+Area
+----
+
+The drawn interpolator core is 285.2 µm by 206.8 µm, 58 957 µm²
+(``interpolator.area_um2`` of ``signoff run signoff/interpolator.toml``).
+The other blocks are not drawn, and ``make area`` estimates them from their
+netlists. Each inductor is taken as a one-turn octagon of 5 µm metal whose
+inductance the modified Wheeler expression gives (Mohan et al., "Simple
+accurate expressions for planar spiral inductances", IEEE Journal of
+Solid-State Circuits, 1999, section II), with 15 µm of clearance all round.
+Each MIM capacitor and resistor is its plate or body with a 2 µm margin, each
+HBT unit takes the core's own area per unit (which holds its emitter resistor
+and wiring), and each MOS transistor four times its gate area. The front end
+is raised by 20 % for its wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Basis
+   * - Interpolator core
+     - 58 957 µm²
+     - drawn
+   * - Balun and hybrid
+     - 126 837 µm²
+     - estimate, most of it the 14 inductors
+   * - Predistortion cells, DACs and bias
+     - 32 689 µm²
+     - estimate
+   * - Whole IP
+     - about 0.22 mm²
+     - estimate
+
+.. image:: layout.png
+   :width: 600
+
+Files for system design
+-----------------------
+
+``make touchstone`` writes one Touchstone 2.0 file a nominal state
+(``build/touchstone/rubiqa_stateKK.s2p``) from the typical ``sparam`` run,
+with the 50 Ω input and the 100 Ω differential output as the two ports'
+reference impedances. The output is not matched to 100 Ω (S22 about −2 dB),
+since the load is the next stage's input. ``make model`` compiles the model,
+and the card of each corner is written into the ``model`` testbench's run
+folder (``rubiqa_card.spice``, with the parameters and their units in
+``rubiqa_card.json``).

@@ -5,6 +5,7 @@ the run folders of `signoff run signoff/rubiqa.toml` and is not edited by hand.
 """
 
 import argparse
+import csv
 import sys
 from pathlib import Path
 
@@ -96,6 +97,59 @@ def input_match(spec, output):
     save(figure, output)
 
 
+def constellation(spec, output):
+    """The model's 16 states against the transistors' at 60 GHz, typical."""
+    path = spec / "model" / "typical" / "model_states.csv"
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    try:
+        rows = list(csv.DictReader(path.open()))
+        points = {kind: np.array([10 ** (float(row[f"{kind}_gain_db"]) / 20)
+                                  * np.exp(1j * np.radians(float(row[f"{kind}_phase_deg"]))) for row in rows])
+                  for kind in ("transistor", "model")}
+    except (KeyError, ValueError) as error:
+        raise PlotError(f"{path}: {error}") from None
+    if len(rows) != rfmeas_states():
+        raise PlotError(f"{path} holds {len(rows)} states")
+    figure, axis = plt.subplots(figsize=(4.2, 4.2))
+    axis.plot(points["transistor"].real, points["transistor"].imag, "o", label="transistors (extracted core)")
+    axis.plot(points["model"].real, points["model"].imag, "x", color="C3", label="model")
+    axis.set(xlabel="Re S21", ylabel="Im S21", aspect="equal", title="16 states at 60 GHz, typical")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="center")
+    save(figure, output)
+
+
+def table_map(path, output):
+    """RMS phase and gain error of the code table over the band at each temperature."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    try:
+        rows = [{key: float(value) for key, value in row.items()} for row in csv.DictReader(path.open())]
+    except (TypeError, ValueError) as error:
+        raise PlotError(f"{path}: {error}") from None
+    if not rows:
+        raise PlotError(f"{path} holds no points")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.6, SIZE[1]))
+    for index, temperature in enumerate(sorted({row["temperature_c"] for row in rows})):
+        points = sorted((row for row in rows if row["temperature_c"] == temperature), key=lambda row: row["frequency_ghz"])
+        frequency = [row["frequency_ghz"] for row in points]
+        colour = f"C{index}"
+        left.plot(frequency, [row["phase_rms_deg"] for row in points], color=colour, label=f"table, {temperature:g} °C")
+        left.plot(frequency, [row["nominal_phase_rms_deg"] for row in points], color=colour, linestyle="--",
+                  label=f"nominal, {temperature:g} °C")
+        right.plot(frequency, [row["gain_rms_db"] for row in points], color=colour)
+        right.plot(frequency, [row["nominal_gain_rms_db"] for row in points], color=colour, linestyle="--")
+    left.set(xlabel="Frequency (GHz)", ylabel="RMS phase error (deg)")
+    right.set(xlabel="Frequency (GHz)", ylabel="RMS gain error (dB)")
+    for axis in (left, right):
+        axis.grid(alpha=0.3)
+    left.legend(fontsize=6, ncol=2)
+    figure.suptitle("Code table from the model at 60 GHz, typical, over band and temperature (model)")
+    save(figure, output)
+
+
 def save(figure, output):
     figure.tight_layout()
     figure.savefig(output, dpi=90)
@@ -110,11 +164,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("spec", help="spec folder of a sign-off run, such as build/signoff/rubiqa/spec")
     parser.add_argument("--output", default="doc", help="folder for the PNG files")
+    parser.add_argument("--map", help="map.csv of make table-map, for the code table's plot")
     args = parser.parse_args(argv)
     spec, output = Path(args.spec), Path(args.output)
     output.mkdir(parents=True, exist_ok=True)
     plots = {"states.png": phase_and_gain, "phase_error.png": phase_error_by_corner,
-             "noise.png": noise_by_state, "input_match.png": input_match}
+             "noise.png": noise_by_state, "input_match.png": input_match, "constellation.png": constellation}
+    if args.map:
+        plots["table_map.png"] = lambda _spec, path: table_map(args.map, path)
     try:
         for name, plot in plots.items():
             plot(spec, output / name)

@@ -33,53 +33,62 @@ figure, the 100 mismatch samples of `sparam` included.
 
 | Figure | Limit | Typical | Worst corner | Testbench |
 |---|---|---|---|---|
-| RMS phase error, 57 to 64 GHz | at most 7° | 3.76° | 4.66° (slow_hot) | `sparam` |
-| RMS phase error, worst of 20 mismatch samples | at most 7° | 5.74° | 6.43° (slow_cold) | `sparam` |
-| RMS gain error at 60 GHz | at most 1.0 dB | 0.44 dB | 0.59 dB (slow_hot) | `sparam` |
-| Mean gain at 60 GHz | at least −10 dB | −5.83 dB | −9.41 dB (slow_hot) | `sparam` |
+| RMS phase error, 57 to 64 GHz | at most 7° | 3.61° | 4.15° (slow_hot) | `sparam` |
+| RMS phase error, worst of 20 mismatch samples | at most 7° | 6.04° | 6.51° (slow_cold) | `sparam` |
+| RMS gain error at 60 GHz | at most 1.0 dB | 0.42 dB | 0.57 dB (slow_cold) | `sparam` |
+| Mean gain at 60 GHz | at least −10 dB | −6.01 dB | −9.94 dB (slow_hot) | `sparam` |
 | S11, 57 to 64 GHz | at most −9 dB | −18.3 dB | −14.4 dB (fast_hot) | `sparam` |
-| Noise figure at 60 GHz, worst state | at most 16 dB | 15.62 dB | 18.77 dB (slow_hot), 16.78 dB (slow_cold), open | `noise` |
-| Noise figure, stretch | at most 13 dB | 15.62 dB | (typical only) | `noise` |
+| Noise figure at 60 GHz, worst state | at most 16 dB | 15.75 dB | 19.09 dB (slow_hot), 16.29 dB (slow_cold), open | `noise` |
+| Noise figure, stretch | at most 13 dB | 15.75 dB | (typical only) | `noise` |
 | Supply power | at most 55 mW | 53.6 mW | (typical only) | `power` |
-| Input P1dB, 0° state | at least −15 dBm | −5.38 dBm | (typical only) | `p1db` |
+| Input P1dB, 0° state | at least −15 dBm | −5.45 dBm | (typical only) | `p1db` |
 | Highest HBT VCE | at most 1.5 V | 1.03 V | 1.23 V (fast_cold) | `function` |
 | States in their bins, live code switching | 16 | 16 | 16 at every corner | `function` |
 | Stability factor µ, 1 to 150 GHz | at least 1 | 1.10 | 1.09 (fast_hot) | `stability` |
-| Phase drift, 25 to 85 °C (stretch) | at most 7° | 1.36° | (typical only) | `drift` |
-| Gain law error of one VGA | at most 0.25 LSB | 0.21 LSB | 0.47 LSB (slow_hot), 0.34 LSB (slow_cold, fast_hot), open | `vga_law` |
-| Gain left at code 0, worst of 20 mismatch samples | at most 0.37 LSB | 0.57 LSB (sample 1), open | (typical only) | `vga_law` |
-| Quadrature error at the output | at most 3° | 1.54° | 6.83° (fast_cold), open | `quadrature` |
-| I/Q amplitude error at the output | at most 0.5 dB | 1.04 dB, open | 1.18 dB (slow_cold), open | `quadrature` |
-| Quadrature error, worst of 20 mismatch samples | at most 9° | 6.67° | (typical only) | `quadrature` |
+| Phase drift, 25 to 85 °C (stretch) | at most 7° | 0.55° | (typical only) | `drift` |
+| Model against transistors, 16 state phases at 60 GHz | at most 3° rms | 0.26° | (typical only) | `model` |
+| Model's own rms phase error at 60 GHz | at most 7° | 3.24° | 3.94° (slow_hot) | `model` (model) |
+| Gain law error of one VGA | at most 0.25 LSB | 0.15 LSB | 0.24 LSB (slow_cold) | `vga_law` |
+| Gain left at code 0, worst of 20 mismatch samples | at most 0.37 LSB | 0.42 LSB (sample 2), open | (typical only) | `vga_law` |
+| Quadrature error at the output | at most 3° | 1.55° | 6.83° (fast_cold), open | `quadrature` |
+| I/Q amplitude error at the output | at most 0.5 dB | 1.04 dB, open | 1.17 dB (slow_cold), open | `quadrature` |
+| Quadrature error, worst of 20 mismatch samples | at most 9° | 7.58° | (typical only) | `quadrature` |
+
+The planted circuit faults are caught in the same run: four of the eight
+diode units in one bank of the Q predistortion cell raise the phase error to
+16.0 to 16.9° and the model's own phase error to 13.0 to 15.7°, and the I DAC's
+mag1 bit wired to split equally raises the rms gain error to 1.45 to 1.65 dB
+(`doc/design_review.rst`, case 10).
 
 The drawn core alone (`signoff run signoff/interpolator.toml`): zero DRC
 errors, LVS match, area 58957 µm², and its phase error with the extracted core
-4.66° at worst (slow_hot), 3.76° at typical. The planted layout fault (one
+4.15° at worst (slow_hot), 3.61° at typical. The planted layout fault (one
 quad collector on the other output) is refused by LVS.
 
-The 16 nominal states at 60 GHz, extracted core, typical (`make states` after
-`make sim`; the phase error has the mean error removed):
+The 16 nominal states at 60 GHz, extracted core, typical, from the same
+sign-off run (`python3 scripts/states.py build/signoff/rubiqa/spec/sparam/typical`,
+or `make states` after `make sim`; the phase error has the mean error removed):
 
 | State | Phase (deg) | Code I | Code Q | Gain (dB) | Phase error (deg) |
 |---:|---:|---:|---:|---:|---:|
-| 0 | 0.0 | 7 | 0 | -6.43 | -1.91 |
-| 1 | 22.5 | 6 | 3 | -6.60 | +5.88 |
-| 2 | 45.0 | 5 | 5 | -5.51 | +3.49 |
-| 3 | 67.5 | 3 | 6 | -5.68 | -0.92 |
-| 4 | 90.0 | 0 | 7 | -5.55 | -0.37 |
-| 5 | 112.5 | -3 | 6 | -5.78 | +2.29 |
-| 6 | 135.0 | -5 | 5 | -5.19 | -2.03 |
-| 7 | 157.5 | -6 | 3 | -5.93 | -6.11 |
-| 8 | 180.0 | -7 | 0 | -6.42 | -1.98 |
-| 9 | 202.5 | -6 | -3 | -6.57 | +5.91 |
-| 10 | 225.0 | -5 | -5 | -5.48 | +3.47 |
-| 11 | 247.5 | -3 | -6 | -5.65 | -0.98 |
-| 12 | 270.0 | 0 | -7 | -5.54 | -0.35 |
-| 13 | 292.5 | 3 | -6 | -5.77 | +2.11 |
-| 14 | 315.0 | 5 | -5 | -5.19 | -2.24 |
-| 15 | 337.5 | 6 | -3 | -5.94 | -6.26 |
+| 0 | 0.0 | 7 | 0 | -6.53 | -1.95 |
+| 1 | 22.5 | 6 | 3 | -6.79 | +5.55 |
+| 2 | 45.0 | 5 | 5 | -5.76 | +3.54 |
+| 3 | 67.5 | 3 | 6 | -5.87 | -0.62 |
+| 4 | 90.0 | 0 | 7 | -5.64 | -0.40 |
+| 5 | 112.5 | -3 | 6 | -5.97 | +2.01 |
+| 6 | 135.0 | -5 | 5 | -5.43 | -2.00 |
+| 7 | 157.5 | -6 | 3 | -6.14 | -5.81 |
+| 8 | 180.0 | -7 | 0 | -6.51 | -2.02 |
+| 9 | 202.5 | -6 | -3 | -6.77 | +5.57 |
+| 10 | 225.0 | -5 | -5 | -5.73 | +3.52 |
+| 11 | 247.5 | -3 | -6 | -5.85 | -0.68 |
+| 12 | 270.0 | 0 | -7 | -5.63 | -0.38 |
+| 13 | 292.5 | 3 | -6 | -5.96 | +1.83 |
+| 14 | 315.0 | 5 | -5 | -5.43 | -2.21 |
+| 15 | 337.5 | 6 | -3 | -6.15 | -5.95 |
 
-The datasheet is not written yet. Every open item, with its figure and
+The datasheet is `doc/datasheet.rst`. Every open item, with its figure and
 reason, is in `signoff/pending`.
 
 ## Model
@@ -120,21 +129,19 @@ together, so an offset common to both signs drops out. Only the difference of
 the two paths' delays and of their poles can be seen in the chain, so the path
 with the smaller of each gets zero.
 
-Results, each corner from its own run of
-`signoff sim signoff/rubiqa.toml model --corner CORNER` (interpolator
-extracted, the other blocks as schematics):
+Results from the sign-off run, `signoff run signoff/rubiqa.toml -j 8`
+(interpolator extracted, the other blocks as schematics):
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Phase agreement at 60 GHz (`phase_agreement_deg`) | at most 3° at typical | 0.26° | 0.24° | 0.24° | 0.29° | 0.21° |
-| Phase agreement at 57 GHz | | 1.06° | 1.48° | 1.31° | 0.36° | 0.31° |
-| Phase agreement at 64 GHz | | 0.92° | 1.22° | 1.07° | 0.35° | 0.26° |
-| Model's own rms phase error at 60 GHz | at most 7° | 3.40° | 3.24° | 4.45° | 3.33° | 4.01° |
-| Transistors' rms phase error at 60 GHz | | 3.52° | 3.42° | 4.66° | 3.30° | 4.06° |
-| Mean gain at 60 GHz, model and transistors | | −5.89, −5.83 dB | −7.32, −7.21 dB | −9.51, −9.41 dB | −2.87, −2.84 dB | −5.14, −5.10 dB |
-| Compression at −5 dBm, model and transistors | | 1.10, 1.12 dB | 1.02, 1.02 dB | 0.51, 0.52 dB | 2.29, 2.31 dB | 1.20, 1.21 dB |
-| Quadrature imbalance of the model at 60 GHz | | 0.85 dB, 1.28° | 1.07 dB, 2.78° | 0.95 dB, 3.50° | 0.67 dB, −4.34° | 0.65 dB, −3.28° |
-| Testbench time on one core | | 139 s | 130 s | 116 s | 137 s | 121 s |
+| Phase agreement at 60 GHz (`phase_agreement_deg`) | at most 3° at typical | 0.26° | 0.24° | 0.23° | 0.29° | 0.19° |
+| Phase agreement at 57 GHz | | 1.06° | 1.50° | 1.29° | 0.36° | 0.29° |
+| Phase agreement at 64 GHz | | 0.92° | 1.24° | 1.05° | 0.35° | 0.27° |
+| Model's own rms phase error at 60 GHz | at most 7° | 3.24° | 3.44° | 3.94° | 3.39° | 3.34° |
+| Transistors' rms phase error at 60 GHz | | 3.37° | 3.63° | 4.15° | 3.37° | 3.37° |
+| Mean gain at 60 GHz, model and transistors | | −6.07, −6.01 dB | −6.87, −6.76 dB | −10.04, −9.94 dB | −2.81, −2.78 dB | −5.78, −5.75 dB |
+| Compression at −5 dBm, model and transistors | | 1.12, 1.14 dB | 0.95, 0.95 dB | 0.55, 0.55 dB | 2.28, 2.29 dB | 1.26, 1.27 dB |
+| Testbench time on one core | | 158 s | 134 s | 97 s | 132 s | 122 s |
 
 The noise figure of state 0 is reproduced exactly, since the input noise is
 fitted to it. The model matches the ratio of the two paths best at 60 GHz,
