@@ -22,13 +22,16 @@ testbench). A later review of the plan added case 14.
        DC ratio, so the kit's ohmic emitter resistance bends the gain law and
        the nominal table's gain error and mean gain fail.
      - high
-     - A rsil leg in series with every predistortion diode unit (790 Ω),
-       swept for the straightest 60 GHz gain against code, and small quad
-       emitter resistors (12.5 Ω a unit).
+     - A leg in series with every predistortion diode unit, swept for the
+       straightest 60 GHz gain against code, and small quad emitter
+       resistors (12.5 Ω a unit). The leg is rsil in series with rhigh
+       (711 Ω at 25 °C), so that it tracks the quad over temperature
+       (``doc/failures.rst``).
      - ``vga_law`` testbench, project row ``vga_law_error`` (at most
-       0.25 LSB), extracted core: 0.21 LSB at typical, 0.34 LSB at
-       slow_cold, open. Locked rows ``gain_error`` (0.44 dB typical, 0.59 dB
-       worst) and ``gain_mean`` (−5.83 dB typical, −9.41 dB worst) are met.
+       0.25 LSB), extracted core: 0.15 LSB at typical and 0.24 LSB at worst
+       (slow_cold) in the sign-off run. Locked rows ``gain_error`` (0.42 dB
+       typical, 0.57 dB worst) and ``gain_mean`` (−6.01 dB typical,
+       −9.94 dB worst) are met.
    * - 2
      - The hybrid's outputs see the transistor VGA input, not 100 Ω, and the
        quadrature moves to 95 to 98°.
@@ -142,7 +145,10 @@ testbench). A later review of the plan added case 14.
        band.
      - low
      - The model's I and Q paths get their own pole or delay.
-     - Not built yet. The model is listed in ``signoff/pending``.
+     - ``model`` testbench: each path's delay and pole are fitted at 57, 60
+       and 64 GHz. The 16 state phases agree within 0.26° rms at 60 GHz and
+       1.06° and 0.92° at 57 and 64 GHz at typical; at the slow corners the
+       band edges agree within 1.50° (``README.md``, model section).
    * - 13
      - The tail VCE was one figure for every corner.
      - low
@@ -159,9 +165,9 @@ testbench). A later review of the plan added case 14.
        extracted interpolator, as ``sparam``, ``noise``, ``function`` and
        ``stability`` do.
      - ``sparam``, ``noise``, ``function``, ``stability``, ``power``,
-       ``drift``, ``quadrature`` and ``vga_law`` now simulate the extracted
-       core (``signoff/rubiqa.toml``). The model is not built yet, and its
-       entry in ``signoff/pending`` keeps the rule.
+       ``drift``, ``quadrature``, ``vga_law`` and ``model`` simulate the
+       extracted core (``signoff/rubiqa.toml``). Locked row
+       ``model_agreement``: 0.26° at typical, met.
 
 Review of the first cut
 -----------------------

@@ -121,3 +121,11 @@ that follows the code, taking most of the idle VGA's quad current at code 0
 and none at full scale, would act on the idle quad alone. It needs steering
 from the DAC and is a change of the architecture that has not been reviewed or
 built.
+
+The contribution tables above were run before the diode legs became rsil in
+series with rhigh (``doc/failures.rst``). With those legs the sign-off run
+reads 15.75 dB at typical, 16.29 dB at slow_cold and 19.09 dB at slow_hot
+(``signoff run signoff/rubiqa.toml -j 8``). At slow_hot the mean gain is
+0.5 dB lower than with the compressive law of the all-rsil legs, and the tail
+current is 10 % low. The tables were not rerun, so the share of each group at
+that corner is not known for the final design.
