@@ -34,10 +34,8 @@ def _split_instance(tokens):
     return positional[1:-1], positional[-1]
 
 
-def parse(text):
-    """Subcircuits (name -> (ports, instance lines)) and the top-level instance lines."""
-    subcircuits = {}
-    top = []
+def circuit_lines(text):
+    """(subcircuit or None, line) of every circuit line, outside .control blocks and .subckt/.ends cards."""
     current = None
     in_control = False
     for line in logical_lines(text):
@@ -53,9 +51,21 @@ def parse(text):
             if not parts:
                 raise NetlistError(".subckt without a name")
             current = parts[0]
-            subcircuits[current] = (parts[1:], [])
+            yield current, line
         elif word == ".ends":
             current = None
+        else:
+            yield current, line
+
+
+def parse(text):
+    """Subcircuits (name -> (ports, instance lines)) and the top-level instance lines."""
+    subcircuits = {}
+    top = []
+    for current, line in circuit_lines(text):
+        word = line.split()[0]
+        if word == ".subckt":
+            subcircuits[current] = ([token for token in line.split()[1:] if "=" not in token][1:], [])
         elif word.startswith("x"):
             (subcircuits[current][1] if current else top).append(line.split())
     return subcircuits, top
@@ -100,21 +110,10 @@ def net_devices(text):
     """
     subcircuits, top = parse(text)
     primitives = {None: []}
-    current = None
-    in_control = False
-    for line in logical_lines(text):
+    for current, line in circuit_lines(text):
         word = line.split()[0]
-        if word == ".control":
-            in_control = True
-        elif word == ".endc":
-            in_control = False
-        elif in_control:
-            continue
-        elif word == ".subckt":
-            current = [token for token in line.split()[1:] if "=" not in token][0]
+        if word == ".subckt":
             primitives[current] = []
-        elif word == ".ends":
-            current = None
         elif word[0] in PRIMITIVE_NODES:
             tokens = line.split()
             count = PRIMITIVE_NODES[word[0]]

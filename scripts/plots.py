@@ -61,12 +61,8 @@ def phase_error_by_corner(spec, output):
         errors = rfmeas.phase_errors_deg(s21)
         centred = errors - errors.mean(axis=0)
         axis.plot(frequency / 1e9, np.sqrt((centred ** 2).mean(axis=0)), label=corner)
-    axis.axhline(7.0, color="k", linestyle="--", linewidth=0.8, label="limit")
-    axis.set(xlabel="Frequency (GHz)", ylabel="RMS phase error (deg)", ylim=(0, 8),
-             title="RMS phase error, extracted core")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, ncol=3)
-    save(figure, output)
+    finish(figure, axis, 7.0, output, xlabel="Frequency (GHz)", ylabel="RMS phase error (deg)", ylim=(0, 8),
+           title="RMS phase error, extracted core")
 
 
 def noise_by_state(spec, output):
@@ -76,12 +72,8 @@ def noise_by_state(spec, output):
         _, data = post._sweeps(spec / "noise" / corner, "noise_{k}.txt", rfmeas_states(), ("inoise_spectrum",))
         figures = rfmeas.noise_figure_db(np.abs(data["inoise_spectrum"][:, 0]))
         axis.plot(np.arange(len(figures)) * rfmeas.STEP_DEG, figures, marker="o", markersize=3, label=corner)
-    axis.axhline(16.0, color="k", linestyle="--", linewidth=0.8, label="limit")
-    axis.set(xlabel="State phase (deg)", ylabel="Noise figure at 60 GHz (dB)", xticks=np.arange(0, 361, 45),
-             title="Noise figure by state, extracted core")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, ncol=3)
-    save(figure, output)
+    finish(figure, axis, 16.0, output, xlabel="State phase (deg)", ylabel="Noise figure at 60 GHz (dB)",
+           xticks=np.arange(0, 361, 45), title="Noise figure by state, extracted core")
 
 
 def input_match(spec, output):
@@ -90,11 +82,8 @@ def input_match(spec, output):
     for corner in CORNERS:
         frequency, s11, _ = states(spec / "sparam" / corner)
         axis.plot(frequency / 1e9, 20 * np.log10(np.abs(s11)).max(axis=0), label=corner)
-    axis.axhline(-9.0, color="k", linestyle="--", linewidth=0.8, label="limit")
-    axis.set(xlabel="Frequency (GHz)", ylabel="Worst S11 of 16 states (dB)", title="Input match, extracted core")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, ncol=3)
-    save(figure, output)
+    finish(figure, axis, -9.0, output, xlabel="Frequency (GHz)", ylabel="Worst S11 of 16 states (dB)",
+           title="Input match, extracted core")
 
 
 def constellation(spec, output):
@@ -147,6 +136,15 @@ def table_map(path, output):
         axis.grid(alpha=0.3)
     left.legend(fontsize=6, ncol=2)
     figure.suptitle("Code table from the model at 60 GHz, typical, over band and temperature (model)")
+    save(figure, output)
+
+
+def finish(figure, axis, limit, output, **settings):
+    """Limit line, labels, grid and legend of a one-axis plot, then save it."""
+    axis.axhline(limit, color="k", linestyle="--", linewidth=0.8, label="limit")
+    axis.set(**settings)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=3)
     save(figure, output)
 
 
