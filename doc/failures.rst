@@ -304,3 +304,42 @@ corner more strongly than re follows the HBT corner (``crossing_gain`` in
 against 6.25 mA at typical), because the 20 tail units draw 18 µA of base
 current from the reference branch there. Base-current compensation of that
 mirror would win back about 0.9 dB at slow_hot and has not been built.
+
+Model fit on its bounds
+-----------------------
+
+The first fit of the model's I and Q paths settled on its bounds (10 dB and
+−45° of imbalance, 50 ps of delay), because its finite-difference steps were
+as large as the parameters themselves, and the model's noise deck stopped
+since ``.noise`` refused KLU (it now sets SPARSE for that deck). With the
+times in picoseconds the fit still came out degenerate, because the chain's
+gain falls 2.4 dB from 57 to 64 GHz, more than one pole can follow. The fit
+now takes the ratio of the Q path to the I path, weights 60 GHz three times,
+sets the gain at 60 GHz alone and gives each code magnitude its own insertion
+phase. With the gain law taken from the block testbench it agreed within
+0.68° at typical. Taken from the chain itself it agreed within 0.26°, but the
+imbalance then sat at ±45° at the slow and fast corners, where large poles
+cancelled the rotation. Each path's delay and pole are now normalised out at
+60 GHz, so the imbalance and gain parameters are the 60 GHz values, and the
+fit gives 0.19° to 0.29° at the five corners (``model`` in the sign-off run).
+
+Code-table search running out of memory
+---------------------------------------
+
+A breadth-first branch and bound over every window of the table search took
+3.4 s on the ideal constellation, and with a gain window of 0.2 dB it ran out
+of memory. The search now starts from a greedy table inside the gain window
+and expands its partial tables in slices, best first, which bounds the memory.
+A 0.05 dB window takes 1.3 s, and random phases and gains 0.6 s. The answers
+were compared with full enumeration on 60 random sparse constellations at
+four gain windows, with no difference.
+
+I DAC fault that did not converge
+---------------------------------
+
+The planted I DAC fault first wired the mag2 bit to split equally. It raised
+the rms gain error to 2.9 dB at typical, but with the rsil and rhigh diode
+legs its operating point failed at fast_cold (gmin and source stepping, then
+the transient fallback), so the faults check counted no catch. The fault now
+wires the mag1 bit, whose circuit converges at every corner and still fails
+``gain_error`` by 0.45 to 0.65 dB.
