@@ -37,11 +37,13 @@ allow, with the drawn core extracted. The corners are defined in
      - −20 °C
 
 The command was ``make crossings``, which runs ``signoff sim
-benches/crossings.toml sparam quadrature vga_law function -j 6 --out
-build/signoff/crossings`` on the final layout. It took 9.3 minutes on 8 cores.
-The seeds hold only the five corners of the specification, so at the
-crossings every operating point starts from the typical seed and some need
-gmin stepping.
+benches/crossings.toml sparam quadrature vga_law function -j 5 --out
+build/signoff/crossings`` on the final design (rsil and rhigh diode legs). It
+took about 15 minutes on 8 cores. The seeds hold only the five corners of the
+specification, and a run picks them by its supply and temperature, so a
+crossing starts from the seed of the corner with the same supply and
+temperature, whatever its process (fast_hot_low from slow_hot, slow_cold_high
+from fast_cold).
 
 .. list-table:: Chain and block figures at the crossings (extracted core)
    :header-rows: 1
@@ -52,20 +54,20 @@ gmin stepping.
      - slow_devices_fast_passives
      - fast_devices_slow_passives
    * - RMS phase error, deg (7)
-     - 3.40
-     - 4.30
-     - 3.75
-     - 5.33
+     - 3.58
+     - 3.64
+     - 3.25
+     - 5.75
    * - Mean gain, dB (−10)
-     - −7.17
-     - −5.18
-     - **−10.65**
-     - −1.55
+     - −6.72
+     - −5.82
+     - **−11.36**
+     - −1.19
    * - RMS gain error, dB (1.0)
-     - 0.54
-     - 0.42
-     - 0.34
-     - 0.80
+     - 0.57
+     - 0.35
+     - 0.29
+     - 0.85
    * - S11, dB (−9)
      - −17.7
      - −14.4
@@ -77,35 +79,47 @@ gmin stepping.
      - 16
      - 16
    * - Highest HBT VCE, V (1.5)
-     - 1.14
+     - 1.15
      - 0.90
-     - 1.02
+     - 1.01
      - 1.04
    * - Lowest HBT VCE, V
      - 0.68
      - 0.64
      - 0.66
-     - 0.73
+     - 0.72
    * - Quadrature error, deg (3, project)
-     - 4.06
-     - 5.28
-     - 6.29
-     - 7.77
+     - 4.03
+     - 5.24
+     - 6.27
+     - 7.74
    * - I/Q amplitude error, dB (0.5, project)
      - 1.18
      - 0.84
-     - 0.40
+     - 0.41
      - 1.69
    * - Gain law error, LSB (0.25, project)
-     - 0.37
-     - 0.37
-     - 0.26
-     - 0.34
+     - 0.24
+     - no figure
+     - 0.11
+     - **0.59**
 
-Every block works at every crossing, and ``function`` lands all 16 states at
-each of them. The mean gain misses the specification's −10 dB with slow
-devices and fast passives at 85 °C and the low supply, by 0.65 dB, because the
-slow HBTs lower the VGA's gain while the fast capacitors detune the series
-match that was centred at typical. This case is kept open in
-``signoff/pending`` (``crossing_gain``). The quadrature, amplitude and gain-law
-figures miss their project rows here as they do at the five corners.
+The chain works at every crossing, and ``function`` lands all 16 states at
+each of them. Two figures miss and one run gives none:
+
+- The mean gain misses the specification's −10 dB with slow devices and fast
+  passives at 85 °C and the low supply, by 1.36 dB. The slow HBTs lower the
+  VGA's gain, the fast capacitors detune the series match that was centred at
+  typical, and the rsil and rhigh diode legs, which follow the resistor
+  corner, are low there (−10.65 dB with the all-rsil legs before).
+- The gain law reads 0.59 LSB with fast devices and slow passives, because
+  the legs follow the slow resistor corner while the quad's emitter
+  resistance follows the fast HBTs.
+- ``vga_law`` at fast_hot_low gave no figure. Its operating points start
+  from the slow_hot seed, and one failed in gmin and source stepping and in
+  the transient fallback. With the all-rsil legs the same run converged after
+  gmin stepping (0.37 LSB).
+
+These three are kept open in ``signoff/pending`` (``crossing_gain`` and
+``crossing_vga_law``). The quadrature and amplitude figures miss their
+project rows here as they do at the five corners.
