@@ -229,7 +229,9 @@ These make targets run outside CI, and their results are recorded in `doc/`:
 | `make noise_contrib CORNER=slow_hot` | noise of each group of devices in the 0° state at one corner, and the noise figure without each group | `doc/noise.rst` |
 | `make route_inductance` | the schematic chain at typical with the core's route lengths at 1 pH/µm in series | `doc/layout.rst` |
 | `make crossings` | `sparam`, `quadrature`, `vga_law` and `function` at the crossing corners | `doc/crossings.rst` |
-| `make table-map` | the model's code table at 60 GHz, then its rms phase and gain error from 57 to 64 GHz and -20 to 85 °C | `build/table/map.csv` |
+| `make table-map` | the model's code table at 60 GHz, then its rms phase and gain error from 57 to 64 GHz at −20, 25 and 85 °C, with the model fitted at each temperature | `doc/datasheet.rst` |
+| `make plots` | the datasheet's curves from the last sign-off run and the table map | `doc/*.png` |
+| `make area` | the area of the whole IP, from the drawn core's area and the other blocks' netlists | `doc/datasheet.rst` |
 
 `make signoff` runs the whole sign-off of `signoff/rubiqa.toml` (every corner,
 20 mismatch samples where a row asks for them), and `.ci/run` also runs
@@ -264,7 +266,7 @@ the same machine, most of it the `function` transient.
 | `scripts/` | Figures from the testbench data, the code-pin drivers, the operating-point seed, the state table, the noise contributions, the route inductance, the layout picture, the datasheet plots, the area estimate, the model fit and the model's constellation |
 | `table/` | Code-table search, its map over frequency and temperature, and the Touchstone writer |
 | `signoff/` | Sign-off configurations (`rubiqa`, `interpolator`), the locked limits and the pending list |
-| `doc/` | Design review, design failures, layout, noise and crossing runs |
+| `doc/` | Datasheet and its curves, design review, design failures, layout, noise and crossing runs |
 | `tests/` | Tests of the measurement code and the code table, with their cases, and the planted layout fault |
 
 ## Testbenches
