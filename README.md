@@ -236,12 +236,14 @@ These make targets run outside CI, and their results are recorded in `doc/`:
 `make signoff` runs the whole sign-off of `signoff/rubiqa.toml` (every corner,
 20 mismatch samples where a row asks for them), and `.ci/run` also runs
 `signoff/interpolator.toml`, the drawn core's own DRC, LVS, extraction and
-layout fault. On one 8-core machine, with two of its cores busy with other
-simulations, `.ci/run` took 20 minutes (1214 s) on a clean clone with an empty
-HOME. Of that, the operating-point seeds (`make benches`) took about 3
-minutes, `signoff/interpolator.toml` under a minute and `signoff/rubiqa.toml`
-17 minutes (12 minutes with all 8 cores free). `make sim` took 9.3 minutes on
-the same machine, most of it the `function` transient.
+layout fault; the two sign-off runs go side by side. On one 8-core machine with
+nothing else running, `.ci/run` took 30.6 minutes (1837 s) on a clean clone
+with an empty HOME, over the 30-minute aim (`ci_time` in `signoff/pending`).
+Of that, the builds and the operating-point seeds (`make benches`) took 3.2
+minutes, `signoff/interpolator.toml` about a minute beside the other run, the
+rows of `signoff/rubiqa.toml` 21.1 minutes and its three circuit faults 6.3
+minutes. `make sim` took 9.3 minutes on the same machine before the `model`
+testbench joined it, most of it the `function` transient.
 
 ## Ports
 
