@@ -343,3 +343,16 @@ legs its operating point failed at fast_cold (gmin and source stepping, then
 the transient fallback), so the faults check counted no catch. The fault now
 wires the mag1 bit, whose circuit converges at every corner and still fails
 ``gain_error`` by 0.45 to 0.65 dB.
+
+Crossing run starting from another process's seed
+-------------------------------------------------
+
+``vga_law`` at the crossing fast_hot_low (ff, 3.135 V, 85 °C) gave no figure
+with the rsil and rhigh diode legs: one operating point failed in gmin and
+source stepping and in the transient fallback. ``seed_corner.ctl`` picks a
+seed by supply and temperature alone, so this ff crossing starts from the
+slow_hot (ss) seed. With the all-rsil legs the same run had still converged.
+The fix at the right depth is a seed for each crossing corner, chosen by a
+value that the corner sets rather than by its supply and temperature. It is
+not built, and the case is listed in ``signoff/pending``
+(``crossing_vga_law``).
