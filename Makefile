@@ -52,7 +52,8 @@ SEED_INPUTS := $(NETLISTS) build/extracted/interpolator.spice signoff/rubiqa.lim
 build/benches/nodeset.spice: $(SEED_INPUTS)
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/seed.py --limits signoff/rubiqa.limits.toml --extracted build/extracted/interpolator.spice \
-	  --output $@ --block-output build/benches/nodeset_block.spice --corner-control build/benches/seed_corner.ctl --jobs $(JOBS)
+	  --output $@ --block-output build/benches/nodeset_block.spice --law-output build/benches/nodeset_law.spice \
+	  --corner-control build/benches/seed_corner.ctl --jobs $(JOBS)
 
 # Every bench once at the typical corner, side by side, then the 16-state table
 SPARAM_RUN := build/signoff/sim/spec/sparam/typical

@@ -356,3 +356,21 @@ The fix at the right depth is a seed for each crossing corner, chosen by a
 value that the corner sets rather than by its supply and temperature. It is
 not built, and the case is listed in ``signoff/pending``
 (``crossing_vga_law``).
+
+Model testbench that held the end of CI
+---------------------------------------
+
+The ``model`` testbench took 108 s at typical, in five decks run one after
+another: the I and Q gain laws 38 s and 24 s, the compression transient 29 s,
+the chain 15 s. Each gain-law code started its operating point from the seed
+of the axis state of its sign, so 13 of the 15 I codes at typical went into
+dynamic gmin stepping. In CI its five corners came last among the rows, and
+the short-bank fault's copy ran them again on the two cores that the faults
+check gives each of three faults (281 s of faults). ``scripts/seed.py`` now
+also solves every gain-law code of the chain on the extracted core at every
+corner (``build/benches/nodeset_law.spice``, under ``seed_state`` 16 to 45),
+and ``scripts/model.py`` runs the five transistor decks three at a time, each
+ngspice run on one thread. At typical the command took 25 s (law 12.6 s each,
+compression 22 s, chain 12 s), with the same fit: ``model_agreement`` 0.2605°
+against 0.2605° (``signoff sim signoff/rubiqa.toml model --corner typical``).
+The seeds run longest first and take about 2.2 minutes of ``make benches``.

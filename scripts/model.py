@@ -1,6 +1,7 @@
 """Model testbench: fit to the transistors and comparison."""
 
 import argparse
+import concurrent.futures
 import json
 import math
 import os
@@ -15,6 +16,7 @@ import modelfit
 import netlist
 import post
 import rfmeas
+import seed
 
 STATES = 16
 CODES = range(-7, 8)
@@ -24,6 +26,9 @@ SWEEP = "lin 8 57G 64G"
 LEVELS_DBM = (-30.0, -5.0)
 WINDOW_S = (0.2e-9, 0.5e-9)
 REFERENCE_A = 100e-6
+# Transistor decks run side by side: three runs hold the longest deck's time,
+# and each ngspice run keeps its one thread
+JOBS = 3
 CARD_NAME = "rubiqa_fit"
 PORTS = ["vport_in rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport_out out_p out_n dc 0 ac 0 portnum 2 z0 100"]
 
@@ -79,21 +84,19 @@ def chain_deck(root, header, cells):
 def law_deck(root, header, cells, path):
     """60 GHz gain of every code of one path in the chain, the other path at code 0.
 
-    Each code starts from the seed of the axis state of its sign. The chain is
-    used rather than the interpolator block, because the block's law, driven
-    from a 100 ohm port, put the model 0.68 deg from the chain at typical and
-    the chain's own law 0.26 deg.
+    Each code starts from its own seed (seed.law_index). The chain is used
+    rather than the interpolator block, because the block's law, driven from a
+    100 ohm port, put the model 0.68 deg from the chain at typical and the
+    chain's own law 0.26 deg.
     """
     other = "q" if path == "i" else "i"
-    positive, negative = (0, 8) if path == "i" else (4, 12)
     control = ["let k = 0", f"while k < {len(CODES)}", f"let code_{path} = k - 7", f"let code_{other} = 0",
-               f".include {root}/build/benches/seed_corner.ctl", f"let seed_index = {positive}",
-               f"if code_{path} lt 0", f"  let seed_index = {negative}", "end", 'set seed = "$&seed_index"',
-               "alterparam seed_state = $seed", "reset", f".include {root}/benches/code.ctl",
+               f".include {root}/build/benches/seed_corner.ctl", f"let seed_index = k + {seed.law_index(path, CODES[0])}",
+               'set seed = "$&seed_index"', "alterparam seed_state = $seed", "reset", f".include {root}/benches/code.ctl",
                "sp lin 1 60G 60G", 'set code = "$&k"', f"wrdata law_{path}_{{$code}}.txt S_2_1",
                "let k = k + 1", "end"]
     return deck(f"Rubiqa {path.upper()} gain law for the model fit", header, cells,
-                chain_sources(root) + PORTS, control)
+                chain_sources(root) + [f".include {root}/build/benches/nodeset_law.spice"] + PORTS, control)
 
 
 def noise_body():
@@ -130,6 +133,18 @@ def compression_control(root, seeded, prefix):
 def compression_deck(root, header, cells):
     return deck("Rubiqa compression of state 0 for the model fit", header, cells,
                 chain_sources(root) + compression_body(), compression_control(root, True, "compression"))
+
+
+def transistor_runs(root, header, cells):
+    """{deck name: (text, expected files)} of the transistor characterisation, the longest first."""
+    law = {path: (law_deck(root, header, cells, path), [f"law_{path}_{k}.txt" for k in range(len(CODES))])
+           for path in ("i", "q")}
+    return {"law_i.sp": law["i"],
+            "compression.sp": (compression_deck(root, header, cells),
+                               [f"compression_{index}.txt" for index in range(len(LEVELS_DBM))]),
+            "law_q.sp": law["q"],
+            "chain.sp": (chain_deck(root, header, cells), ["chain_op.txt"] + [f"chain_{k}.txt" for k in range(STATES)]),
+            "noise.sp": (noise_deck(root, header, cells), ["noise_0.txt"])}
 
 
 def model_instance(root, card):
@@ -290,6 +305,7 @@ def main(argv=None):
     parser.add_argument("--root", default=".", help="project folder")
     parser.add_argument("--osdi", default="build/model/rubiqa.osdi", help="compiled model")
     parser.add_argument("--fit-only", action="store_true", help="fit from the transistor data already in the folder")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="transistor decks run at once")
     args = parser.parse_args(argv)
     started = time.monotonic()
     root = Path(args.root).resolve()
@@ -312,14 +328,14 @@ def main(argv=None):
         # Characterise the transistors
         if not args.fit_only:
             print(f"model: characterising the transistors at {description}")
-            simulate(folder, "chain.sp", chain_deck(root, header, cells), root,
-                     ["chain_op.txt"] + [f"chain_{k}.txt" for k in range(STATES)])
-            for path_name in ("i", "q"):
-                simulate(folder, f"law_{path_name}.sp", law_deck(root, header, cells, path_name), root,
-                         [f"law_{path_name}_{k}.txt" for k in range(len(CODES))])
-            simulate(folder, "noise.sp", noise_deck(root, header, cells), root, ["noise_0.txt"])
-            simulate(folder, "compression.sp", compression_deck(root, header, cells), root,
-                     [f"compression_{index}.txt" for index in range(len(LEVELS_DBM))])
+            runs = transistor_runs(root, header, cells)
+            with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+                futures = [pool.submit(simulate, folder, name, text, root, expected)
+                           for name, (text, expected) in runs.items()]
+                # Every run ends before the first failure is raised
+                concurrent.futures.wait(futures)
+                for future in futures:
+                    future.result()
 
         # Fit and write the card
         print("model: fitting")

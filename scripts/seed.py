@@ -6,7 +6,10 @@ back to gmin stepping, which takes about 15 s an operating point on the
 extracted core. The testbenches start Newton from the solution of the same
 state at the same corner instead. Each corner's values sit in an .if block
 that the parameters seed_corner and seed_state select, and seed_corner.ctl
-sets seed_corner from the run's supply and temperature. Values are fixed
+sets seed_corner from the run's supply and temperature. The model testbench's
+gain-law codes (each code of one path with the other at 0) have seeds of
+their own on the extracted core, in a file of their own, under seed_state
+indices after the nominal states (law_index). Values are fixed
 numbers, so that a node that a netlist lacks (an extracted node in a run of
 the schematic core, or the other way round) only draws a warning. The seeds
 guide the first iterations only and do not change the solution.
@@ -19,6 +22,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import time
 import tomllib
 from pathlib import Path
 
@@ -29,6 +33,7 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TYPICAL = "typical"
 STATES = 16
 CODES = 15
+LAW_PATHS = ("i", "q")
 TOLERANCE_V = 1e-3
 
 # Kit resistors, whose terminals leave no diagonal element in the matrix: KLU
@@ -110,6 +115,31 @@ def block_deck(root, kit, corner, kind, start):
     return "\n".join(lines + loop(CODES, body, start)) + "\n"
 
 
+def law_index(path, code):
+    """seed_state of a gain-law code: the I codes -7..7 follow the nominal states, then the Q codes."""
+    if path not in LAW_PATHS or not -(CODES // 2) <= code <= CODES // 2:
+        raise SeedError(f"no law seed for path {path!r} code {code}")
+    return STATES + LAW_PATHS.index(path) * CODES + code + CODES // 2
+
+
+def law_deck(path):
+    """A deck maker for the chain at every code of one path, the other path at code 0."""
+    half = CODES // 2
+
+    def make(root, kit, corner, kind, start):
+        lines = header(root, kit, corner, kind,
+                       f"Operating-point seed of the {path.upper()} gain law, {corner['name']}, {kind} core")
+        lines += [f".include {root / 'benches' / 'fixture.spice'}", f".include {root / 'benches' / 'codes_dc.spice'}"]
+        lines += ["vsupply vcc 0 dc {vdd}", "iref_bench vcc iref dc 100u", "rsource rf_in 0 50", "rload out_p out_n 100"]
+        if start:
+            lines += [f".include {start}"]
+        other = "q" if path == "i" else "i"
+        body = [f"let code_{path} = k - {half}", f"let code_{other} = 0", f".include {root / 'benches' / 'code.ctl'}"]
+        return "\n".join(lines + loop(CODES, body, start)) + "\n"
+
+    return make
+
+
 def expand(text, root, depth=0):
     """A deck with its .include files written out ($ROOT is the project folder)."""
     if depth > 8:
@@ -173,13 +203,7 @@ def nodeset_blocks(solutions):
     """
     lines = []
     for corner, states in sorted(solutions.items()):
-        if not states:
-            raise SeedError(f"corner {corner} has no operating points")
-        names = sorted(set().union(*states))
-        steady, varying = [], []
-        for name in names:
-            values = [state[name] for state in states if name in state]
-            (steady if max(values) - min(values) < TOLERANCE_V else varying).append(name)
+        steady, varying = split(states, corner)
         lines.append(f".if (seed_corner == {corner})")
         lines += [f".nodeset v({name})={first(states, name):.6g}" for name in steady]
         lines.append(".endif")
@@ -187,6 +211,37 @@ def nodeset_blocks(solutions):
             lines.append(f".if (seed_corner == {corner} && seed_state == {index})")
             lines += [f".nodeset v({name})={state[name]:.6g}" for name in varying if name in state]
             lines.append(".endif")
+    return lines
+
+
+def split(states, corner):
+    """(steady, varying) node names of one corner's states."""
+    if not states:
+        raise SeedError(f"corner {corner} has no operating points")
+    steady, varying = [], []
+    for name in sorted(set().union(*states)):
+        values = [state[name] for state in states if name in state]
+        (steady if max(values) - min(values) < TOLERANCE_V else varying).append(name)
+    return steady, varying
+
+
+def law_blocks(chains, laws):
+    """.nodeset lines of the gain-law codes.
+
+    chains holds {corner index: [states]} of the chain, laws {path: {corner index: [codes -7..7]}}.
+    Each code's block holds every node but those that the chain's file sets for the whole corner,
+    so that no node is set twice.
+    """
+    lines = []
+    for path in LAW_PATHS:
+        for corner, states in sorted(laws[path].items()):
+            if len(states) != CODES:
+                raise SeedError(f"corner {corner} has {len(states)} {path.upper()} gain-law operating points, not {CODES}")
+            steady = set(split(chains.get(corner, []), corner)[0])
+            for offset, state in enumerate(states):
+                lines.append(f".if (seed_corner == {corner} && seed_state == {law_index(path, offset - CODES // 2)})")
+                lines += [f".nodeset v({name})={value:.6g}" for name, value in sorted(state.items()) if name not in steady]
+                lines.append(".endif")
     return lines
 
 
@@ -216,6 +271,11 @@ def corner_control(corners):
     return "\n".join(lines) + "\n"
 
 
+def cost(corner, kind, deck):
+    """A rank of how long a seed run takes: the extracted core, slow and hot corners and the chain are slower."""
+    return (kind == "extracted", corner.get("process") == "ss", corner.get("temp", 25) > 50, deck != "block")
+
+
 def extracted_cell(path):
     """The extracted interpolator's subcircuit, with nothing else of its file."""
     text = Path(path).read_text()
@@ -232,6 +292,7 @@ def main(argv=None):
     parser.add_argument("--extracted", required=True, help="extracted interpolator netlist")
     parser.add_argument("--output", required=True, help="nodeset file for decks with the rubiqa fixture")
     parser.add_argument("--block-output", required=True, help="nodeset file of the block testbench")
+    parser.add_argument("--law-output", required=True, help="nodeset file of the model testbench's gain-law codes")
     parser.add_argument("--corner-control", required=True, help="control lines that pick the corner")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
     args = parser.parse_args(argv)
@@ -260,11 +321,13 @@ def main(argv=None):
 
         # The fixture's own seed is emptied while the seeds are solved
         header_line = "* Operating-point seeds, written by scripts/seed.py\n.param seed_state=0 seed_corner=0\n"
-        for path in (args.output, args.block_output):
+        for path in (args.output, args.block_output, args.law_output):
             Path(path).write_text(header_line)
 
-        kinds = ("extracted", "schematic")
+        # The gain law is run on the extracted core alone, by the model testbench
         decks = {"chain": (chain_deck, STATES), "block": (block_deck, CODES)}
+        decks.update({f"law_{path}": (law_deck(path), CODES) for path in LAW_PATHS})
+        kinds = {deck: ("extracted",) if deck.startswith("law_") else ("extracted", "schematic") for deck in decks}
         solutions = {}
         with tempfile.TemporaryDirectory() as scratch, \
                 concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
@@ -278,37 +341,56 @@ def main(argv=None):
                 folder.mkdir(parents=True)
                 (folder / ".spiceinit").write_text(spiceinit)
                 deck_text = make(root, kit, corners[index], kind, start)
+                began = time.monotonic()
                 states = solve(folder, root, deck_text, count)
+                print(f"seed: {deck}, {kind} core, {corners[index]['name']}: {count} operating points "
+                      f"in {time.monotonic() - began:.0f} s", flush=True)
                 skip = resistor_only(deck_text, root)
                 return [{name: value for name, value in state.items() if name not in skip} for state in states]
 
-            # Typical from zero, then every other corner from the typical solution
-            print(f"seed: solving the typical operating points of the chain and the block, on both cores")
-            jobs = {(kind, deck): pool.submit(run, kind, deck, 0, None) for kind in kinds for deck in decks}
-            for key, job in jobs.items():
-                solutions[key] = {0: job.result()}
-            print(f"seed: solving them at {', '.join(corner['name'] for corner in corners[1:])}")
-            jobs = {}
-            for (kind, deck), found in solutions.items():
-                start = scratch / f"start_{deck}_{kind}.spice"
-                start.write_text(".param seed_state=0 seed_corner=0\n" + "\n".join(start_lines(found[0])) + "\n")
-                for index in range(1, len(corners)):
-                    jobs[(kind, deck, index)] = pool.submit(run, kind, deck, index, start)
-            for (kind, deck, index), job in jobs.items():
-                solutions[(kind, deck)][index] = job.result()
+            # Typical from zero, then every other corner from the typical solution, as soon as it is there;
+            # the slowest runs first (extracted core, slow and hot corners), so that none is left to run alone
+            print(f"seed: solving the typical operating points of the chain, the block and the gain law, "
+                  f"then at {', '.join(corner['name'] for corner in corners[1:])}")
+            ready = [(kind, deck, 0, None) for deck in decks for kind in kinds[deck]]
+            running = {}
+            while ready or running:
+                ready.sort(key=lambda job: cost(corners[job[2]], job[0], job[1]), reverse=True)
+                while ready and len(running) < max(1, args.jobs):
+                    job = ready.pop(0)
+                    running[pool.submit(run, *job)] = job
+                done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+                for future in done:
+                    kind, deck, index, _ = running.pop(future)
+                    solutions.setdefault((kind, deck), {})[index] = future.result()
+                    if index == 0:
+                        start = scratch / f"start_{deck}_{kind}.spice"
+                        start.write_text(".param seed_state=0 seed_corner=0\n"
+                                         + "\n".join(start_lines(solutions[(kind, deck)][0])) + "\n")
+                        ready += [(kind, deck, corner, start) for corner in range(1, len(corners))]
     except (SeedError, OSError, subprocess.TimeoutExpired) as error:
-        for path in (args.output, args.block_output):
+        for path in (args.output, args.block_output, args.law_output):
             Path(path).unlink(missing_ok=True)
         print(f"seed: {error}", file=sys.stderr)
         return 1
 
     # Both cores' nodes in one file, the extracted core's values where the two share a node
+    merged = {}
     for deck, path in (("chain", args.output), ("block", args.block_output)):
-        merged = {index: merge(solutions[("extracted", deck)][index], solutions[("schematic", deck)][index])
-                  for index in range(len(corners))}
-        lines = nodeset_blocks(merged)
+        merged[deck] = {index: merge(solutions[("extracted", deck)][index], solutions[("schematic", deck)][index])
+                        for index in range(len(corners))}
+        lines = nodeset_blocks(merged[deck])
         Path(path).write_text(header_line + "\n".join(lines) + "\n")
         print(f"seed: wrote {sum(line.startswith('.nodeset') for line in lines)} nodeset lines to {path}")
+    try:
+        lines = law_blocks(merged["chain"], {path: solutions[("extracted", f"law_{path}")] for path in LAW_PATHS})
+    except SeedError as error:
+        print(f"seed: {error}", file=sys.stderr)
+        return 1
+    # The fixture's file sets the parameters; this one is included after it
+    Path(args.law_output).write_text("* Operating-point seeds of the gain-law codes, written by scripts/seed.py\n"
+                                     + "\n".join(lines) + "\n")
+    print(f"seed: wrote {sum(line.startswith('.nodeset') for line in lines)} nodeset lines to {args.law_output}")
     Path(args.corner_control).write_text(corner_control(corners))
     print(f"seed: wrote {args.corner_control}")
     return 0

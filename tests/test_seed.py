@@ -71,3 +71,26 @@ def test_extracted_cell_takes_the_interpolator_alone(tmp_path):
     path.write_text("* nothing\n")
     with pytest.raises(seed.SeedError):
         seed.extracted_cell(path)
+
+
+def test_law_index_follows_the_nominal_states_i_first():
+    assert seed.law_index("i", -7) == 16
+    assert seed.law_index("i", 7) == 30
+    assert seed.law_index("q", -7) == 31
+    assert seed.law_index("q", 0) == 38
+    for path, code in (("i", 8), ("q", -8), ("x", 0)):
+        with pytest.raises(seed.SeedError):
+            seed.law_index(path, code)
+
+
+def test_law_blocks_leave_out_the_chains_steady_nodes():
+    chains = {0: [{"bias": 0.9, "pd": 2.4}, {"bias": 0.9, "pd": 2.6}]}
+    codes = [{"bias": 0.9, "pd": 2.0 + code / 10} for code in range(-7, 8)]
+    laws = {"i": {0: codes}, "q": {0: list(reversed(codes))}}
+    lines = seed.law_blocks(chains, laws)
+    assert lines[:3] == [".if (seed_corner == 0 && seed_state == 16)", ".nodeset v(pd)=1.3", ".endif"]
+    assert lines[-3:] == [".if (seed_corner == 0 && seed_state == 45)", ".nodeset v(pd)=1.3", ".endif"]
+    assert lines[45:48] == [".if (seed_corner == 0 && seed_state == 31)", ".nodeset v(pd)=2.7", ".endif"]
+    assert not any("bias" in line for line in lines)
+    with pytest.raises(seed.SeedError):
+        seed.law_blocks(chains, {"i": {0: codes[:14]}, "q": {0: codes}})
