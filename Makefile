@@ -58,9 +58,11 @@ build/benches/nodeset.spice: $(SEED_INPUTS)
 # Every bench once at the typical corner, side by side, then the 16-state table
 SPARAM_RUN := build/signoff/sim/spec/sparam/typical
 
+# The table is printed whatever the rows give; the exit status is signoff sim's
+# (1 while a row misses at typical or a run fails)
 sim: netlists benches
-	signoff sim $(CONFIG) $(BENCHES) --corner typical --samples 0 -j $(JOBS) --out build/signoff/sim
-	$(MAKE) states
+	status=0; signoff sim $(CONFIG) $(BENCHES) --corner typical --samples 0 -j $(JOBS) --out build/signoff/sim \
+	  || status=$$?; $(MAKE) states || exit 1; exit $$status
 
 states:
 	$(PYTHON) scripts/states.py $(SPARAM_RUN)

@@ -237,13 +237,20 @@ These make targets run outside CI, and their results are recorded in `doc/`:
 20 mismatch samples where a row asks for them), and `.ci/run` also runs
 `signoff/interpolator.toml`, the drawn core's own DRC, LVS, extraction and
 layout fault; the two sign-off runs go side by side. On one 8-core machine with
-nothing else running, `.ci/run` took 30.6 minutes (1837 s) on a clean clone
-with an empty HOME, over the 30-minute aim (`ci_time` in `signoff/pending`).
-Of that, the builds and the operating-point seeds (`make benches`) took 3.2
-minutes, `signoff/interpolator.toml` about a minute beside the other run, the
-rows of `signoff/rubiqa.toml` 21.1 minutes and its three circuit faults 6.3
-minutes. `make sim` took 9.3 minutes on the same machine before the `model`
-testbench joined it, most of it the `function` transient.
+nothing else running, `.ci/run` took 15.9 minutes (954 s) on a clean clone
+with an empty HOME, at the commit that seeded the `model` testbench's gain-law
+codes. Of that, the builds and the operating-point seeds (`make benches`)
+took 2.3 minutes, the tests 0.3, the rows of `signoff/rubiqa.toml` 11.4
+minutes (684 s) with `signoff/interpolator.toml` beside them, and the three
+circuit faults 1.8 minutes (110 s); the five `function` transients, 6.5 to 7
+minutes each, end the rows. At the commit before, a clean clone took 22.4
+minutes on the same machine (with other simulations beside it for part of the
+run), and the project's CI run elsewhere took 29.5 minutes (1770 s), so the
+time depends on the machine. `make sim` took 8.4 minutes on the same machine with the seeds built,
+nearly all of it the `function` transient (8.1 minutes); it prints the
+16-state table whatever the rows give, and exits with `signoff sim`'s status,
+which is 1 while a row misses at typical (today `quadrature_amplitude`, which
+`signoff/pending` lists).
 
 ## Ports
 
