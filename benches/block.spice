@@ -1,4 +1,10 @@
 * Interpolator with its predistortion, DACs and bias
+*
+* Held in a subcircuit, as the chain's fixture holds rubiqa: signoff renames a
+* path below a top-level instance of the drawn cell (xcore.x1.t becomes
+* xcore.x1_t), which leaves the kit HBTs' thermal nodes inside the extracted
+* core without their operating-point seeds
+.subckt vga_block i_p i_n out_p out_n iref vcc i_sign i_mag2 i_mag1 i_mag0 q_sign q_mag2 q_mag1 q_mag0
 xbias iref vbn tail_i tail_q vbin vref_sign vref_mag vcc 0 bias
 xcore i_p i_n q_p q_n out_p out_n pd_ip pd_in pd_qp pd_qn tail_i tail_q vcc 0 interpolator
 xpd_i vcc pd_ip pd_in 0 predistortion
@@ -11,3 +17,6 @@ rfeed_ip vbin i_p 5k
 rfeed_in vbin i_n 5k
 rfeed_qp vbin q_p 5k
 rfeed_qn vbin q_n 5k
+.ends
+
+xblock i_p i_n out_p out_n iref vcc i_sign i_mag2 i_mag1 i_mag0 q_sign q_mag2 q_mag1 q_mag0 vga_block

@@ -100,12 +100,12 @@ from fast_cold).
      - 1.69
    * - Gain law error, LSB (0.25, project)
      - 0.24
-     - no figure
+     - 0.10 (no figure before the block fix below)
      - 0.11
      - **0.59**
 
 The chain works at every crossing, and ``function`` lands all 16 states at
-each of them. Two figures miss and one run gives none:
+each of them. Two figures miss:
 
 - The mean gain misses the specification's −10 dB with slow devices and fast
   passives at 85 °C and the low supply, by 1.36 dB. The slow HBTs lower the
@@ -115,11 +115,19 @@ each of them. Two figures miss and one run gives none:
 - The gain law reads 0.59 LSB with fast devices and slow passives, because
   the legs follow the slow resistor corner while the quad's emitter
   resistance follows the fast HBTs.
-- ``vga_law`` at fast_hot_low gave no figure. Its operating points start
-  from the slow_hot seed, and one failed in gmin and source stepping and in
-  the transient fallback. With the all-rsil legs the same run converged after
-  gmin stepping (0.37 LSB).
 
-These three are kept open in ``signoff/pending`` (``crossing_gain`` and
-``crossing_vga_law``). The quadrature and amplitude figures miss their
-project rows here as they do at the five corners.
+Both are kept open in ``signoff/pending`` (``crossing_gain``). The
+quadrature and amplitude figures miss their project rows here as they do at
+the five corners.
+
+``vga_law`` at fast_hot_low first gave no figure: one operating point failed
+in gmin and source stepping and in the transient fallback. The cause was not
+the slow_hot seed but the block testbench, which instantiated the drawn cell
+at its top level; signoff renames the paths below such an instance
+(``xcore.xqiref.t`` becomes ``xcore.xqiref_t``), so the thermal nodes of the
+kit HBTs inside the extracted core had no seed, and every code at slow_hot and
+fast_hot went into gmin stepping (``doc/failures.rst``). With the block held in
+a subcircuit, ``signoff sim benches/crossings.toml vga_law --samples 0 -j 8``
+gave, with no gmin stepping at any crossing: 0.236 LSB at slow_cold_high,
+0.096 at fast_hot_low, 0.113 at slow_devices_fast_passives and 0.586 at
+fast_devices_slow_passives (extracted core; the other three as before).
