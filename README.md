@@ -236,21 +236,25 @@ These make targets run outside CI, and their results are recorded in `doc/`:
 `make signoff` runs the whole sign-off of `signoff/rubiqa.toml` (every corner,
 20 mismatch samples where a row asks for them), and `.ci/run` also runs
 `signoff/interpolator.toml`, the drawn core's own DRC, LVS, extraction and
-layout fault; the two sign-off runs go side by side. On one 8-core machine with
-nothing else running, `.ci/run` took 15.9 minutes (954 s) on a clean clone
-with an empty HOME, at the commit that seeded the `model` testbench's gain-law
-codes. Of that, the builds and the operating-point seeds (`make benches`)
-took 2.3 minutes, the tests 0.3, the rows of `signoff/rubiqa.toml` 11.4
-minutes (684 s) with `signoff/interpolator.toml` beside them, and the three
-circuit faults 1.8 minutes (110 s); the five `function` transients, 6.5 to 7
-minutes each, end the rows. At the commit before, a clean clone took 22.4
-minutes on the same machine (with other simulations beside it for part of the
-run), and the project's CI run elsewhere took 29.5 minutes (1770 s), so the
-time depends on the machine. `make sim` took 8.4 minutes on the same machine with the seeds built,
-nearly all of it the `function` transient (8.1 minutes); it prints the
-16-state table whatever the rows give, and exits with `signoff sim`'s status,
-which is 1 while a row misses at typical (today `quadrature_amplitude`, which
-`signoff/pending` lists).
+layout fault; the two sign-off runs go side by side. Three runs of `.ci/run`
+on a clean clone with an empty HOME, on one 8-core machine with nothing else
+running, took 15.9, 20.9 and 21.2 minutes (954, 1256 and 1270 s, at commits
+6466acb, cafa43f and e62cec8, the last of which held the block testbench in a
+subcircuit). The same work ran up to 44 % slower in the last run than in the
+first (the 105 `sparam` runs took 1901 and 2743 s of run time in all), so the
+time depends on the machine and its load. In the last run the builds and the
+operating-point seeds (`make benches`) took 3.1 minutes, the tests 0.4, the
+rows of `signoff/rubiqa.toml` 15.3 minutes (920 s) with
+`signoff/interpolator.toml` beside them, and the three circuit faults 2.3
+minutes (136 s); the five `function` transients, 8.2 to 8.9 minutes each,
+end the rows. At the commit before the `model` testbench's gain-law seeds, a
+clean clone took 22.4 minutes on the same machine (with other simulations
+beside it for part of the run), and the project's CI run elsewhere took 29.5
+minutes (1770 s). `make sim` took 8.4 minutes on the same machine with the
+seeds built, nearly all of it the `function` transient (8.1 minutes); it
+prints the 16-state table whatever the rows give, and exits with `signoff
+sim`'s status, which is 1 while a row misses at typical (today
+`quadrature_amplitude`, which `signoff/pending` lists).
 
 ## Ports
 
