@@ -380,7 +380,18 @@ check gives each of three faults (281 s of faults). ``scripts/seed.py`` now
 also solves every gain-law code of the chain on the extracted core at every
 corner (``build/benches/nodeset_law.spice``, under ``seed_state`` 16 to 45),
 and ``scripts/model.py`` runs the five transistor decks three at a time, each
-ngspice run on one thread. At typical the command took 25 s (law 12.6 s each,
-compression 22 s, chain 12 s), with the same fit: ``model_agreement`` 0.2605°
-against 0.2605° (``signoff sim signoff/rubiqa.toml model --corner typical``).
+ngspice run on one thread. At typical the command took 25 s (the I and Q
+laws 12.6 s and 12.4 s, compression 22 s, chain 12 s), with the same fit:
+``model_agreement`` 0.2605° against 0.2605° (``signoff sim
+signoff/rubiqa.toml model --corner typical``).
 The seeds run longest first and take about 2.2 minutes of ``make benches``.
+
+Main job that stopped before its table
+--------------------------------------
+
+``make sim`` ran ``signoff sim`` and then ``make states``, but ``signoff
+sim`` exits 1 whenever a row misses at typical, and ``quadrature_amplitude``
+(1.04 dB, pending) does, so make stopped there and the 16-state table that the
+README promises was never printed. The recipe now keeps ``signoff sim``'s
+exit status, prints the table, and exits with that status, so a missed row or
+a failed run still fails the job (8.4 minutes on one 8-core machine).

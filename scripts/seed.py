@@ -96,12 +96,18 @@ def loop(count, body, start):
     return lines
 
 
-def chain_deck(root, kit, corner, kind, start):
-    lines = header(root, kit, corner, kind, f"Operating-point seed of the chain, {corner['name']}, {kind} core")
+def chain_lines(root, kit, corner, kind, start, title):
+    """The chain in the testbenches' fixture, with its source and load, and the start seed where there is one."""
+    lines = header(root, kit, corner, kind, f"Operating-point seed of the {title}, {corner['name']}, {kind} core")
     lines += [f".include {root / 'benches' / 'fixture.spice'}", f".include {root / 'benches' / 'codes_dc.spice'}"]
     lines += ["vsupply vcc 0 dc {vdd}", "iref_bench vcc iref dc 100u", "rsource rf_in 0 50", "rload out_p out_n 100"]
     if start:
         lines += [f".include {start}"]
+    return lines
+
+
+def chain_deck(root, kit, corner, kind, start):
+    lines = chain_lines(root, kit, corner, kind, start, "chain")
     return "\n".join(lines + loop(STATES, [f".include {root / 'benches' / 'state.ctl'}"], start)) + "\n"
 
 
@@ -127,12 +133,7 @@ def law_deck(path):
     half = CODES // 2
 
     def make(root, kit, corner, kind, start):
-        lines = header(root, kit, corner, kind,
-                       f"Operating-point seed of the {path.upper()} gain law, {corner['name']}, {kind} core")
-        lines += [f".include {root / 'benches' / 'fixture.spice'}", f".include {root / 'benches' / 'codes_dc.spice'}"]
-        lines += ["vsupply vcc 0 dc {vdd}", "iref_bench vcc iref dc 100u", "rsource rf_in 0 50", "rload out_p out_n 100"]
-        if start:
-            lines += [f".include {start}"]
+        lines = chain_lines(root, kit, corner, kind, start, f"{path.upper()} gain law")
         other = "q" if path == "i" else "i"
         body = [f"let code_{path} = k - {half}", f"let code_{other} = 0", f".include {root / 'benches' / 'code.ctl'}"]
         return "\n".join(lines + loop(CODES, body, start)) + "\n"

@@ -39,7 +39,7 @@ figure, the 100 mismatch samples of `sparam` included.
 | Mean gain at 60 GHz | at least −10 dB | −6.01 dB | −9.94 dB (slow_hot) | `sparam` |
 | S11, 57 to 64 GHz | at most −9 dB | −18.3 dB | −14.4 dB (fast_hot) | `sparam` |
 | Noise figure at 60 GHz, worst state | at most 16 dB | 15.75 dB | 19.09 dB (slow_hot), 16.29 dB (slow_cold), open | `noise` |
-| Noise figure, stretch | at most 13 dB | 15.75 dB | (typical only) | `noise` |
+| Noise figure, stretch | at most 13 dB | 15.75 dB, open (stretch, gates nothing) | (typical only) | `noise` |
 | Supply power | at most 55 mW | 53.6 mW | (typical only) | `power` |
 | Input P1dB, 0° state | at least −15 dBm | −5.45 dBm | (typical only) | `p1db` |
 | Highest HBT VCE | at most 1.5 V | 1.03 V | 1.23 V (fast_cold) | `function` |
