@@ -121,9 +121,10 @@ quadrature and amplitude figures miss their project rows here as they do at
 the five corners.
 
 ``vga_law`` at fast_hot_low first gave no figure: one operating point failed
-in gmin and source stepping and in the transient fallback. The cause was not
-the slow_hot seed but the block testbench, which instantiated the drawn cell
-at its top level; signoff renames the paths below such an instance
+in gmin and source stepping and in the transient fallback. The slow_hot
+(ss) seed that this ff crossing starts from was taken for the cause; the run
+now converges from that same seed. What failed was the block testbench, which
+instantiated the drawn cell at its top level; signoff renames the paths below such an instance
 (``xcore.xqiref.t`` becomes ``xcore.xqiref_t``), so the thermal nodes of the
 kit HBTs inside the extracted core had no seed, and every code at slow_hot and
 fast_hot went into gmin stepping (``doc/failures.rst``). With the block held in

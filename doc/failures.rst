@@ -351,8 +351,8 @@ Crossing run starting from another process's seed
 with the rsil and rhigh diode legs: one operating point failed in gmin and
 source stepping and in the transient fallback. ``seed_corner.ctl`` picks a
 seed by supply and temperature alone, so this ff crossing starts from the
-slow_hot (ss) seed, and that was taken for the cause. It was not: the same
-testbench at slow_hot and fast_hot, from their own seeds, also sent all 15
+slow_hot (ss) seed, and that was taken for the cause. It was not enough to
+explain it: the same testbench at slow_hot and fast_hot, from their own seeds, also sent all 15
 codes into dynamic gmin stepping (106 s and 72 s in CI against 18 s at
 typical), while the seed's own deck of the block converged at slow_hot with
 none. The difference was in the deck that signoff writes: ``benches/block.spice``
@@ -365,7 +365,8 @@ reference HBTs started at zero. The chain's testbenches hold the core two
 levels down (``xdut.xcore``) and were never renamed. The block is now a
 subcircuit of its own, instantiated as ``xblock``: ``vga_law`` at slow_hot took
 19 s with no gmin stepping and the same law error (0.2123 LSB), and
-fast_hot_low gives 0.096 LSB (``doc/crossings.rst``).
+fast_hot_low, still from the slow_hot seed, gives 0.096 LSB
+(``doc/crossings.rst``).
 
 Model testbench that held the end of CI
 ---------------------------------------
