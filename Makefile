@@ -1,6 +1,6 @@
 # Rubiqa phase shifter
 
-CELLS := balun hybrid interpolator predistortion dac bias
+CELLS := balun hybrid interpolator predistortion dac bias bleed
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := sparam noise function p1db power drift stability quadrature vga_law noise_known model
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set undo_type memory'
@@ -60,7 +60,7 @@ SPARAM_RUN := build/signoff/sim/spec/sparam/typical
 
 # The table is printed whatever the rows give; the exit status is signoff sim's
 # (1 while a row misses at typical or a run fails)
-sim: netlists benches
+sim: netlists benches model
 	status=0; signoff sim $(CONFIG) $(BENCHES) --corner typical --samples 0 -j $(JOBS) --out build/signoff/sim \
 	  || status=$$?; $(MAKE) states || exit 1; exit $$status
 

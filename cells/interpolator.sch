@@ -16,8 +16,12 @@ C {ipin.sym} -200 -160 0 0 {name=p9 lab=pd_qp}
 C {ipin.sym} -200 -130 0 0 {name=p10 lab=pd_qn}
 C {ipin.sym} -200 -100 0 0 {name=p11 lab=tail_i}
 C {ipin.sym} -200 -70 0 0 {name=p12 lab=tail_q}
-C {iopin.sym} -200 -40 0 0 {name=p13 lab=vcc}
-C {iopin.sym} -200 -10 0 0 {name=p14 lab=gnd}
+C {ipin.sym} -200 -40 0 0 {name=p15 lab=bl_ip}
+C {ipin.sym} -200 -10 0 0 {name=p16 lab=bl_in}
+C {ipin.sym} -200 20 0 0 {name=p17 lab=bl_qp}
+C {ipin.sym} -200 50 0 0 {name=p18 lab=bl_qn}
+C {iopin.sym} -200 80 0 0 {name=p13 lab=vcc}
+C {iopin.sym} -200 110 0 0 {name=p14 lab=gnd}
 T {load, 100 ohm a side, narrow to keep the output capacitance low} 0 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 40 -480 0 0 {name=RL1 w=2u l=27.4u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 40 -510 0 1 {name=l1 sig_type=std_logic lab=vcc}
@@ -174,3 +178,16 @@ C {lab_pin.sym} 2300 330 0 1 {name=l106 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=CQ2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 270 0 1 {name=l107 sig_type=std_logic lab=pd_qn}
 C {lab_pin.sym} 2400 330 0 1 {name=l108 sig_type=std_logic lab=gnd}
+T {Bleed feeds, 150 ohm, which keep the bleed array's drain capacitance off the common-emitter nodes at 60 GHz} 0 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 -720 0 0 {name=RBIP w=1u l=20.4u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -750 0 1 {name=l400 sig_type=std_logic lab=bl_ip}
+C {lab_pin.sym} 0 -690 0 1 {name=l401 sig_type=std_logic lab=ci_p}
+C {sg13g2_pr/rsil.sym} 200 -720 0 0 {name=RBIN w=1u l=20.4u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -750 0 1 {name=l402 sig_type=std_logic lab=bl_in}
+C {lab_pin.sym} 200 -690 0 1 {name=l403 sig_type=std_logic lab=ci_n}
+C {sg13g2_pr/rsil.sym} 400 -720 0 0 {name=RBQP w=1u l=20.4u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -750 0 1 {name=l404 sig_type=std_logic lab=bl_qp}
+C {lab_pin.sym} 400 -690 0 1 {name=l405 sig_type=std_logic lab=cq_p}
+C {sg13g2_pr/rsil.sym} 600 -720 0 0 {name=RBQN w=1u l=20.4u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -750 0 1 {name=l406 sig_type=std_logic lab=bl_qn}
+C {lab_pin.sym} 600 -690 0 1 {name=l407 sig_type=std_logic lab=cq_n}

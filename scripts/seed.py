@@ -28,7 +28,7 @@ from pathlib import Path
 
 import netlist
 
-CELLS = ("balun", "hybrid", "interpolator", "predistortion", "dac", "bias")
+CELLS = ("balun", "hybrid", "interpolator", "predistortion", "dac", "bias", "bleed")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TYPICAL = "typical"
 STATES = 16
