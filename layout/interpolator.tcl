@@ -11,6 +11,7 @@ set pair_resistor {1 21.8}
 set tail_resistor {0.5 20.7}
 set reference_resistor {0.5 100}
 set load_resistor {2 27.4}
+set bleed_resistor {1 20.4}
 set bypass_capacitor {18 18}
 
 set output build/layout/interpolator.gds
@@ -229,8 +230,8 @@ proc nearest {u points} {
 # One VGA core on the current side
 proc core {names} {
     global quad_units pair_units tail_units tile array_start row_gap
-    global npn_cell quad_cell pair_cell tail_cell reference_cell capacitor_cell
-    global quad_resistor pair_resistor tail_resistor reference_resistor bypass_capacitor
+    global npn_cell quad_cell pair_cell tail_cell reference_cell capacitor_cell bleed_cell
+    global quad_resistor pair_resistor tail_resistor reference_resistor bypass_capacitor bleed_resistor slot_top
     global resistor_drop base_pitch inner_trunks tie_u top_slots row_top bus_width bus_pitch trunk_pitch buses lengths core_top
     array set n $names
     array unset buses
@@ -285,6 +286,7 @@ proc core {names} {
     set y [expr {[lindex $tail_rows end] + $row_top + $row_gap + $half - $pair_emitter}]
     slots [list $n(ci_p) gnd $n(ci_n)] [list $n(i_p) $n(i_n)] $pair_emitter
     row $pair_mid $y 1 [with_dummies [interleaved $a $b [expr {2 * $pair_units}] 0]] [list $pair_cell [lindex $pair_resistor 1]] pair
+    foreach side_name {p n} {set collector_bus($side_name) [expr {$y + $slot_top($n(ci_$side_name))}]}
 
     # Quad: Q1 Q2 on the outer rows, Q3 Q4 on the inner ones, ABBA and BAAB, so that every
     # transistor has its centroid in the middle; rows face each other in pairs over the output buses
@@ -364,6 +366,31 @@ proc core {names} {
             jumper $u $net $heights
             foreach y $heights {tap_bus $net $y $u}
         }
+    }
+
+    # Bleed resistors beside the tile boundary just beyond the capacitors' gnd trunk
+    # Each lower head sits on its own collector bus, so the strap is the via stack alone. The
+    # upper head holds the bl port on metal3, which runs clear at its height to the outer edge.
+    set bleed_mid [expr {$array_start + ceil(($cap_gnd_u + 2.0 - $array_start) / $tile) * $tile}]
+    set bleed_length [lindex $bleed_resistor 1]
+    set route(bleed) {}
+    foreach side_name {p n} offset {-1.0 1.0} {
+        set u [expr {$bleed_mid + $offset}]
+        set bus_y $collector_bus($side_name)
+        set centre_y [expr {$bus_y + $bleed_length / 2.0 + 0.2}]
+        set head_y [expr {$centre_y - $bleed_length / 2.0 - 0.2}]
+        set port_y [expr {$centre_y + $bleed_length / 2.0 + 0.2}]
+        place $bleed_cell [x_of $u] $centre_y
+
+        # Lower head down to the bus
+        rect via2 [expr {$u - 0.4}] [expr {$head_y - 0.2}] [expr {$u + 0.4}] [expr {$head_y + 0.2}]
+        tap_bus $n(ci_$side_name) $bus_y $u
+
+        # Upper head up to its port pad
+        rect via2 [expr {$u - 0.4}] [expr {$port_y - 0.2}] [expr {$u + 0.4}] [expr {$port_y + 0.2}]
+        rect metal3 [expr {$u - 0.5}] [expr {$port_y - 0.3}] [expr {$u + 0.5}] [expr {$port_y + 0.3}]
+        port_label $n(bl_$side_name) metal3 [x_of $u] $port_y
+        lappend route(bleed) [list $n(bl_$side_name) $n(ci_$side_name) [x_of $u] $bus_y $port_y [expr {abs($head_y - $bus_y)}]]
     }
 
     # Substrate ties, and each bus to the trunks of its net that reach its height
@@ -502,6 +529,7 @@ set quad_cell [resistor_cell $quad_resistor]
 set pair_cell [resistor_cell $pair_resistor]
 set tail_cell [resistor_cell $tail_resistor]
 set reference_cell [resistor_cell $reference_resistor]
+set bleed_cell [resistor_cell $bleed_resistor]
 set load_cell [resistor_cell $load_resistor]
 lassign $bypass_capacitor cap_w cap_l
 set capacitor_cell [device cap_cmim [list w $cap_w l $cap_l nx 1 ny 1]]
@@ -511,10 +539,10 @@ load interpolator -silent
 # Draw the I core left of the centre line and the Q core as its mirror image
 puts "layout: drawing the I core"
 set side -1
-array set route_i [core {i_p i_p i_n i_n pd_ip pd_ip pd_in pd_in tail_i tail_i ci_p ci_p ci_n ci_n ti ti ri ri}]
+array set route_i [core {i_p i_p i_n i_n pd_ip pd_ip pd_in pd_in tail_i tail_i ci_p ci_p ci_n ci_n ti ti ri ri bl_p bl_ip bl_n bl_in}]
 puts "layout: drawing the Q core"
 set side 1
-array set route_q [core {i_p q_p i_n q_n pd_ip pd_qp pd_in pd_qn tail_i tail_q ci_p cq_p ci_n cq_n ti tq ri rq}]
+array set route_q [core {i_p q_p i_n q_n pd_ip pd_qp pd_in pd_qn tail_i tail_q ci_p cq_p ci_n cq_n ti tq ri rq bl_p bl_qp bl_n bl_qn}]
 
 # Summing load on the centre line, between the two output channels of the quads:
 # out_p and out_n bars below the resistors, vcc above them
@@ -568,6 +596,11 @@ foreach core {I Q} {
             lappend values [expr {$length + abs($bar_y($net) - $y) + abs($u - 2.5) + 1.0}]
         }
         summary "$core quad collector to the $net load" $values
+    }
+    foreach entry $route(bleed) {
+        lassign $entry port net x bus_y port_y length
+        puts [format "layout: %s bleed strap %-6s to %-4s %4.1f um, resistor at x = %6.1f um, y = %5.1f to %5.1f um" \
+            $core $port $net $length $x $bus_y $port_y]
     }
 }
 
