@@ -31,6 +31,63 @@ with the summing load between the two output channels. The picture
        (``doc/failures.rst``).
    * - Bypass capacitors
      - Beside each quad.
+   * - Bleed resistors (rsil, 1 µm by 20.4 µm, 150 Ω)
+     - Upright above the input-pair row, beyond the capacitors' gnd trunk,
+       one on each side of a tile boundary and clear of the pair's collector
+       straps.
+
+Bleed resistors
+---------------
+
+Each bleed resistor feeds the DC current of the bleed array into one
+common-emitter node of a quad. Its lower end sits on that node's collector
+bus above the input pair, and the upper end carries the bl port on metal3.
+The strap at the node is a stack of two via1 and two via2 cuts on the
+resistor's head, so it has no metal length. The metal3 gnd bus at 158.8 µm
+crosses over the resistor bodies. Every port has a clear metal3 path at its
+own height to the core's outer edge, for the bleed array outside the core.
+The Q core's resistors are the mirror image. Positions are in the layout's
+coordinates, with x = 0 on the centre line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Node
+     - x (µm)
+     - Lower end on the bus (µm)
+     - Port label (µm)
+     - Strap (µm)
+   * - bl_ip
+     - ci_p
+     - −86.1
+     - 139.4
+     - 160.2
+     - 0.0
+   * - bl_in
+     - ci_n
+     - −88.1
+     - 142.4
+     - 163.2
+     - 0.0
+   * - bl_qp
+     - cq_p
+     - 86.1
+     - 139.4
+     - 160.2
+     - 0.0
+   * - bl_qn
+     - cq_n
+     - 88.1
+     - 142.4
+     - 163.2
+     - 0.0
+
+``make layout`` prints these positions and strap lengths after the other
+route lengths. The resistor size is ``bleed_resistor`` at the top of
+``layout/interpolator.tcl``. Note that each end carries up to 2.4 mA through
+the rsil head's three contacts and two via1 cuts. Current density is not
+checked by the sign-off.
 
 Sign-off
 --------
@@ -40,17 +97,24 @@ netgen LVS match, the C-only extraction and the one row of the drawn core,
 ``phase_error`` on the ``sparam`` testbench with the extracted core in the
 chain. The other blocks are not drawn, as the architecture has it, and stay
 schematics there. The core measures 285.2 µm by 206.8 µm
-(``interpolator.area_um2`` = 58957).
+(``interpolator.area_um2`` = 58957), the same as before the bleed resistors,
+which fit inside it. ``signoff run signoff/interpolator.toml --only drc,lvs
+-j 2`` gives zero DRC errors and an LVS match with 240 devices on each side.
 
 The extracted netlist (``signoff extract signoff/interpolator.toml
 interpolator``, ``build/extracted/interpolator.spice``) was read once for the
 quad units. QI1 to QI4 and QQ1 to QQ4 come back as four separate nx = 1
 devices each, every emitter on its own net through its own rsil to ci_p, ci_n,
 cq_p or cq_n, so each unit keeps its own mismatch draw. The extraction holds
-106 npn13G2 and 108 rsil.
+106 npn13G2 and 112 rsil, and its port list ends in bl_ip, bl_in, bl_qp,
+bl_qn, vcc and gnd.
 
 Extracted wiring capacitance on the core's nets, in fF, to ground and to the
-other nets (the Q core's nets are the same):
+other nets (the Q core's nets are the same). It is the sum of the ``Cw``
+elements on each net in ``build/extracted/interpolator.spice``, written by
+``signoff extract signoff/interpolator.toml interpolator --to build/extracted
+--out build/signoff/extract``. The bleed resistors' heads and vias added
+0.3 fF to each of ci_p and ci_n (35.1 fF and 28.5 fF before).
 
 .. list-table::
    :header-rows: 1
@@ -64,15 +128,19 @@ other nets (the Q core's nets are the same):
      - ti
      - pd_ip
      - tail_i
+     - bl_ip
+     - bl_in
    * - 14.8
      - 15.6
      - 32.6
      - 32.1
-     - 35.1
-     - 28.5
+     - 35.4
+     - 28.8
      - 61.4
      - 28.4
      - 38.0
+     - 0.4
+     - 0.4
 
 Route inductance
 ----------------
