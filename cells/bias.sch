@@ -188,19 +188,14 @@ C {lab_pin.sym} 440 500 0 0 {name=l114 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 560 500 0 0 {name=CVB model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 560 470 0 0 {name=l115 sig_type=std_logic lab=vbin}
 C {lab_pin.sym} 560 530 0 0 {name=l116 sig_type=std_logic lab=gnd}
-T {Bleed gate bias, 3 DAC half-units (150 uA) into 3 bleed units. MBW replicates the bleed switch that sits above each source} 1200 -660 0 0 0.2 0.2 {}
+T {Bleed gate bias, 3 DAC half-units (150 uA) into a diode of 3 bleed units} 1200 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -440 0 0 {name=MBS[2:0] l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -470 0 0 {name=l300 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1280 -440 0 0 {name=l301 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1320 -410 0 0 {name=l302 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1320 -440 0 0 {name=l303 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -600 0 0 {name=MBW l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -570 0 0 {name=l304 sig_type=std_logic lab=bsw}
-C {lab_pin.sym} 1280 -600 0 0 {name=l305 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1320 -630 0 0 {name=l306 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1320 -600 0 0 {name=l307 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -520 0 0 {name=MBD l=0.5u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -490 0 0 {name=l308 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1280 -520 0 0 {name=l309 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1320 -550 0 0 {name=l310 sig_type=std_logic lab=bsw}
+C {lab_pin.sym} 1320 -550 0 0 {name=l310 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1320 -520 0 0 {name=l311 sig_type=std_logic lab=vcc}
