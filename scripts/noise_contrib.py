@@ -15,6 +15,7 @@ GROUPS = [
     ("input pairs", r"xcore\.x(q[iq]in|r[iq]deg)"),
     ("loads", r"xcore\.xrl"),
     ("passives", r"x(balun|hybrid)\."),
+    ("bleed", r"xbleed_[iq]\.|xcore\.xrb[iq][pn]\.|xbias\.xmb[sd][\.\[]"),
     ("bias and DAC", r"x(bias|dac_[iq]|pd_[iq])\.|xcore\.x[qr][iq](tail|ref)"),
     ("testbench", r"^[^.]*$"),
 ]

@@ -11,7 +11,7 @@ LISTING = CASES / "noise_contrib_listing.txt"
 # Shares written into the known listing, of 1e-18 V^2/Hz in all
 KNOWN = {
     "idle quad": 0.50, "active quad": 0.20, "input pairs": 0.10, "loads": 0.10,
-    "passives": 0.05, "bias and DAC": 0.03, "testbench": 0.01, "rest": 0.01,
+    "passives": 0.05, "bleed": 0.01, "bias and DAC": 0.02, "testbench": 0.01, "rest": 0.01,
 }
 
 
@@ -35,6 +35,11 @@ def test_groups_by_instance_path():
     assert noise_contrib.group_of("q.xdut.xcore.xqqin2.qnpn13g2") == "input pairs"
     assert noise_contrib.group_of("q.xdut.xcore.xqqtail[1].qnpn13g2") == "bias and DAC"
     assert noise_contrib.group_of("n.xdut.xpd_q.xrlegp[3].nr1") == "bias and DAC"
+    assert noise_contrib.group_of("n.xdut.xbleed_i.xmsw0n.nsg13_hv_pmos") == "bleed"
+    assert noise_contrib.group_of("n.xdut.xcore.xrbqn.nr1") == "bleed"
+    assert noise_contrib.group_of("n.xdut.xbias.xmbd.nsg13_hv_pmos") == "bleed"
+    assert noise_contrib.group_of("n.xdut.xbias.xmbs[1].nsg13_hv_nmos") == "bleed"
+    assert noise_contrib.group_of("n.xdut.xbias.xmbn[1].nsg13_hv_nmos") == "bias and DAC"
 
 
 def test_missing_listing_fails(tmp_path):

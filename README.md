@@ -166,8 +166,9 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, OpenVAF and
 `signoff` is signed off; SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`. Python 3 with pip is used for the measurement scripts.
 
-Set up, then run every testbench once at the typical corner and print the
-16-state table:
+Set up, then build the netlists, the drawn core and its extraction, the
+operating-point seeds and the compiled model, run every testbench once at the
+typical corner and print the 16-state table:
 
 ```
 make setup sim
