@@ -396,3 +396,23 @@ sim`` exits 1 whenever a row misses at typical, and ``quadrature_amplitude``
 README promises was never printed. The recipe now keeps ``signoff sim``'s
 exit status, prints the table, and exits with that status, so a missed row or
 a failed run still fails the job (8.4 minutes on one 8-core machine).
+
+Bleed switch above its source
+-----------------------------
+
+The first bleed array put each magnitude-pin switch between vcc and its
+current source. In a code whose bit is high, both PMOS devices of that weight
+are off and the node between them has no DC path, so its voltage was
+undefined. The seed solve of the chain at code 5 fell into gmin stepping,
+source stepping and then ngspice's transient operating point, and did not end
+within five minutes. The switch now sits below its source: an off weight's
+source only pulls its own drain up to vcc, every node has a DC path, and the
+seeds of every state solve in 10 to 60 s a corner (``make benches``).
+
+Main job without the model
+--------------------------
+
+On a clean clone, ``make setup sim`` ran every testbench but printed
+``model_agreement`` and ``model_phase_error`` as not measured, because
+``build/model/rubiqa.osdi`` was only built by ``make model``. ``make sim`` now
+builds the model before it runs the testbenches.
