@@ -188,14 +188,58 @@ C {lab_pin.sym} 440 500 0 0 {name=l114 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 560 500 0 0 {name=CVB model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 560 470 0 0 {name=l115 sig_type=std_logic lab=vbin}
 C {lab_pin.sym} 560 530 0 0 {name=l116 sig_type=std_logic lab=gnd}
-T {Bleed gate bias, 3 DAC half-units (150 uA) into a diode of 3 bleed units} 1200 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -440 0 0 {name=MBS[2:0] l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -470 0 0 {name=l300 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1280 -440 0 0 {name=l301 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1320 -410 0 0 {name=l302 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1320 -440 0 0 {name=l303 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -520 0 0 {name=MBD l=0.5u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -490 0 0 {name=l308 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1280 -520 0 0 {name=l309 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1320 -550 0 0 {name=l310 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1320 -520 0 0 {name=l311 sig_type=std_logic lab=vcc}
+T {Bleed gate driver. MBD is 3 bleed units at 3 DAC half-units (150 uA), so vbp gives each bleed unit 50 uA. Its drain sits one VBE above vbp, near the bleed sources' drains} 1200 -800 0 0 0.2 0.2 {}
+T {QBF pulls vbp up and MBP pulls it down, about 60 uA standing, so a code step's gate kick recovers in a few hundred ps instead of MBD's 2 ns} 1200 -780 0 0 0.2 0.2 {}
+T {QBD and MBL, wide for a low VSG, shift bref down to MBP's gate. MBP at a third of MBL's width sets the standing current. QBC holds QBF's VCE near 1 V} 1200 -760 0 0 0.2 0.2 {}
+T {RBF and CBF delay the reference by about 0.8 ns, so that vbp comes down after the tails at power-on} 1200 -740 0 0 0.2 0.2 {}
+T {RBX and CBX compensate the loop at bref. CBY holds bref against the kick that MBD and QBF couple in. Both go to vcc, so bref starts at the supply and the bleed starts off} 1200 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -560 0 0 {name=MBD l=0.5u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -530 0 0 {name=l301 sig_type=std_logic lab=bref}
+C {lab_pin.sym} 1280 -560 0 0 {name=l302 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1320 -590 0 0 {name=l303 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1320 -560 0 0 {name=l304 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/npn13G2.sym} 1460 -560 0 0 {name=QBD model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1480 -590 0 0 {name=l305 sig_type=std_logic lab=bref}
+C {lab_pin.sym} 1440 -560 0 0 {name=l306 sig_type=std_logic lab=bref}
+C {lab_pin.sym} 1480 -530 0 0 {name=l307 sig_type=std_logic lab=bshift}
+C {lab_pin.sym} 1480 -560 0 0 {name=l308 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -560 0 0 {name=MBL l=0.5u w=72u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1640 -530 0 0 {name=l309 sig_type=std_logic lab=blow}
+C {lab_pin.sym} 1600 -560 0 0 {name=l310 sig_type=std_logic lab=blow}
+C {lab_pin.sym} 1640 -590 0 0 {name=l311 sig_type=std_logic lab=bshift}
+C {lab_pin.sym} 1640 -560 0 0 {name=l312 sig_type=std_logic lab=bshift}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 -560 0 0 {name=MBS[2:0] l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1800 -590 0 0 {name=l313 sig_type=std_logic lab=blow}
+C {lab_pin.sym} 1760 -560 0 0 {name=l314 sig_type=std_logic lab=bfilt}
+C {lab_pin.sym} 1800 -530 0 0 {name=l315 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1800 -560 0 0 {name=l316 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1300 -400 0 0 {name=QBC model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1320 -430 0 0 {name=l317 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1280 -400 0 0 {name=l318 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1320 -370 0 0 {name=l319 sig_type=std_logic lab=bcol}
+C {lab_pin.sym} 1320 -400 0 0 {name=l320 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1460 -400 0 0 {name=QBF model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1480 -430 0 0 {name=l321 sig_type=std_logic lab=bcol}
+C {lab_pin.sym} 1440 -400 0 0 {name=l322 sig_type=std_logic lab=bref}
+C {lab_pin.sym} 1480 -370 0 0 {name=l323 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1480 -400 0 0 {name=l324 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -400 0 0 {name=MBP l=0.5u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1640 -370 0 0 {name=l325 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1600 -400 0 0 {name=l326 sig_type=std_logic lab=blow}
+C {lab_pin.sym} 1640 -430 0 0 {name=l327 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1640 -400 0 0 {name=l328 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/rppd.sym} 1300 -240 0 0 {name=RBF w=1u l=19u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -270 0 0 {name=l329 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1300 -210 0 0 {name=l330 sig_type=std_logic lab=bfilt}
+C {sg13g2_pr/cap_cmim.sym} 1460 -240 0 0 {name=CBF model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1460 -270 0 0 {name=l331 sig_type=std_logic lab=bfilt}
+C {lab_pin.sym} 1460 -210 0 0 {name=l332 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1620 -240 0 0 {name=RBX w=1u l=19u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1620 -270 0 0 {name=l333 sig_type=std_logic lab=bref}
+C {lab_pin.sym} 1620 -210 0 0 {name=l334 sig_type=std_logic lab=bcomp}
+C {sg13g2_pr/cap_cmim.sym} 1780 -240 0 0 {name=CBX model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1780 -270 0 0 {name=l335 sig_type=std_logic lab=bcomp}
+C {lab_pin.sym} 1780 -210 0 0 {name=l336 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/cap_cmim.sym} 1940 -240 0 0 {name=CBY model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1940 -270 0 0 {name=l337 sig_type=std_logic lab=bref}
+C {lab_pin.sym} 1940 -210 0 0 {name=l338 sig_type=std_logic lab=vcc}

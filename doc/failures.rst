@@ -396,3 +396,60 @@ sim`` exits 1 whenever a row misses at typical, and ``quadrature_amplitude``
 README promises was never printed. The recipe now keeps ``signoff sim``'s
 exit status, prints the table, and exits with that status, so a missed row or
 a failed run still fails the job (8.4 minutes on one 8-core machine).
+
+Bleed sources in triode at slow_hot
+-----------------------------------
+
+With switches of 1 µm a bleed unit (0.45 µm long), the code-0 array at
+slow_hot dropped 0.51 V across its switches at 1.15 mA, and the current
+sources sat at a VDS of 0.59 V against a VDSAT of 0.74 V. At that corner the
+common-emitter node is 1.50 V below vcc and the isolating resistor takes
+0.44 V of it, so the switch has little room. The switches are now 2 µm a unit
+at the 0.4 µm minimum length of the 3.3 V PMOS, which drop 0.25 V there and
+leave the sources 90 mV in saturation. The mag2 pin's 10 to 90 % edge through
+the bench's 1 kΩ grew from 0.23 to 0.34 ns.
+
+Bleed gate too slow for power-on and code steps
+-----------------------------------------------
+
+The bleed gate vbp was a PMOS diode of three bleed units at 150 µA. It carries
+about 0.67 pF of bleed gates, so once vbn was up it slewed at 0.2 V/ns and
+then settled with a 2.2 ns time constant: at typical the bleed stood at 78 %
+of its value 10 ns after power-on and was not within 1 % by 16 ns. A code step
+moves the sources of each switched weight between saturation and a VDS of
+zero, which kicks vbp by 20 to 35 mV, and the diode took about 2 ns to
+restore it. Twice the diode current (0.5 mW more) reached 1 % at 11.2 ns and
+still left 2.8 % at the end of a state. A diode fast enough for both needs
+well over 450 µA, and the design stood at 54.09 mW against the 55 mW limit.
+vbp is now driven by a class-AB follower pair inside a loop: MBD senses vbp
+against the 150 µA reference at bref, QBF pulls vbp up and MBP pulls it down,
+with about 60 µA standing. The bleed is within 1 % 8.9 ns after power-on at
+typical, and a kick recovers in a few hundred picoseconds.
+
+Bleed gate driver that wound up at power-on
+-------------------------------------------
+
+The first driver had its compensation capacitor from bref to ground. bref then
+started at 0 V, so the driver pulled vbp down until MBD had charged bref by
+2.4 V, and vbp went 110 mV past its value, which put the bleed 20 % high at
+8 ns. With the capacitor to vcc, bref starts at the supply and the bleed
+starts off, and RBX in series damps the loop (16 mV past its value at
+typical). A reference sink tied to tail_i instead of vbn, an HBT unit at half
+the density of a tail unit, led the tails during the ramp (the bleed reached
+1.37 times the input transistor's current), because its larger emitter
+resistor gave it a larger share of its current at a low tail_i. It also
+carried the tails' own thermal drift, 2 % at 10 ns.
+
+Bleed ahead of the tails at slow_cold
+-------------------------------------
+
+At slow_cold the tail units reach 0.26 mA 3.5 ns after power-on, fall back to
+0.04 mA as they heat, and only come up from 6 ns on (tail current at half its
+value at 8.3 ns, within 1 % at 15.6 ns). The bleed follows vbn, which is up by
+4 ns, so it exceeds the input transistor's current from about 6 to 7.5 ns
+(1.70 times at the peak). The diode that the driver replaced did the same
+(2.8 times at 6 ns). Delaying the reference with 10 kΩ instead of 5 kΩ kept
+the ratio under 0.88, but the bleed then took 15.7 ns at slow_cold and 13.6 ns
+at typical to come within 1 %. This is still open. It needs either a tail
+start that does not stall at −20 °C, or a bleed reference that is limited by
+a copy of the tail current.
