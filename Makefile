@@ -11,7 +11,7 @@ PYTHON_EXE ?= $(PYTHON)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup netlists benches model sim states table table-map touchstone test signoff noise_contrib crossings route_inductance layout layout-png plots area clean
+.PHONY: setup netlists benches model sim states table table-map touchstone test signoff noise_contrib crossings route_inductance bleed layout layout-png plots area clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -106,6 +106,15 @@ noise_contrib: netlists benches
 # Shortest benches at the crossings of the corners, outside sign-off
 crossings: netlists benches layout
 	signoff sim benches/crossings.toml sparam quadrature vga_law function -j $(JOBS) --out build/signoff/crossings
+
+# Bleed array from power-on, through the code steps, and its headroom at one corner
+# (make bleed CORNER=slow_cold), one check after another
+BLEED_CHECKS := bleed_power_on bleed_steps bleed_headroom
+
+bleed: netlists benches
+	for check in $(BLEED_CHECKS); do \
+	  signoff sim benches/bleed.toml $$check --corner $(CORNER) -j 1 --out build/signoff/bleed_$(CORNER)/$$check || exit 1; \
+	done
 
 # Schematic chain with and without the core's route inductance at 1 pH/um
 ROUTE_GROUPS := all emitter trunk
