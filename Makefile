@@ -2,7 +2,7 @@
 
 CELLS := balun hybrid interpolator predistortion dac bias bleed
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := sparam noise function p1db power drift stability quadrature vga_law noise_known model
+BENCHES := sparam noise function p1db power drift stability quadrature vga_law noise_known model common_mode
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set undo_type memory'
 CONFIG := signoff/rubiqa.toml
 PYTHON ?= python3

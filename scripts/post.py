@@ -184,6 +184,34 @@ def collector_emitter(folder):
     return {"vce_max_v": float(highest), "vce_min_v": float(lowest), "hbt_count": len(terminals)}
 
 
+def common_mode(folder):
+    """Output common mode of each state's operating point, its range over the states, and the HBT VCE."""
+    folder = Path(folder)
+    levels = []
+    for k in range(STATES):
+        path = folder / f"op_{k}.txt"
+        if not path.is_file():
+            raise DataError(f"{path} is missing")
+        volts = netlist.read_operating_point(path.read_text())
+        missing = [name for name in ("out_p", "out_n", "vcc") if name not in volts]
+        if missing:
+            raise DataError(f"{path} has no {missing[0]}")
+
+        # A failed operating point leaves the outputs at a rail
+        if not all(0.0 < volts[name] < volts["vcc"] for name in ("out_p", "out_n")):
+            raise DataError(f"{path}: the outputs lie outside 0 to vcc")
+        levels.append((volts["out_p"] + volts["out_n"]) / 2)
+
+    rows = ["state,code_i,code_q,common_mode_v"]
+    rows += [f"{k},{code_i},{code_q},{level:.6f}" for k, ((code_i, code_q), level)
+             in enumerate(zip(rfmeas.NOMINAL_CODES, levels))]
+    (folder / "common_mode.csv").write_text("\n".join(rows) + "\n")
+    figures = {"cm_min_v": min(levels), "cm_max_v": max(levels), "cm_range_v": max(levels) - min(levels),
+               "cm_min_state": int(np.argmin(levels)), "cm_max_state": int(np.argmax(levels))}
+    figures.update(collector_emitter(folder))
+    return figures
+
+
 def p1db(folder, source_ohm=50.0, window=(0.2e-9, 0.5e-9)):
     """Input 1 dB compression from the levels that the sweep reached, each from its own waveform."""
     folder = Path(folder)
@@ -230,6 +258,7 @@ def power(folder, window=1e-9):
 BENCHES = {
     "sparam": sparam, "quadrature": quadrature, "stability": stability, "drift": drift, "noise": noise,
     "noise_known": noise_known, "vga_law": vga_law, "function": function, "p1db": p1db, "power": power,
+    "common_mode": common_mode,
 }
 
 

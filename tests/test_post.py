@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import codes
+import netlist
 import post
 import rfmeas
 
@@ -236,3 +237,60 @@ def test_state_table_rows(tmp_path):
     assert errors[2] - plain[2] == pytest.approx(-0.25)
     assert "| 5 | 112.5 | -3 | 6 |" in states.markdown(rows)
     assert states.main([str(tmp_path / "missing")]) == 1
+
+
+def write_common_mode_states(folder, levels, spread=0.2):
+    """Operating points of the 16 states, with each state's outputs spread about its common mode."""
+    shutil.copy(CASES / "two_level.spice", folder / "run.sp")
+    (folder / "cells.spice").write_text("* no cells\n")
+    base = (CASES / "two_level_op.txt").read_text()
+    for k, level in enumerate(levels):
+        lines = base.splitlines() + [f"out_p = {level + spread / 2:.10e}", f"out_n = {level - spread / 2:.10e}"]
+        (folder / f"op_{k}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_common_mode_known_answer(tmp_path):
+    levels = [2.70 + 0.01 * (k % 4) for k in range(16)]
+    levels[5] = 2.58
+    levels[12] = 2.83
+    write_common_mode_states(tmp_path, levels)
+    figures = post.common_mode(tmp_path)
+    assert figures["cm_min_v"] == pytest.approx(2.58)
+    assert figures["cm_max_v"] == pytest.approx(2.83)
+    assert figures["cm_range_v"] == pytest.approx(0.25)
+    assert (figures["cm_min_state"], figures["cm_max_state"]) == (5, 12)
+    assert figures["vce_max_v"] == pytest.approx(2.8)
+    rows = (tmp_path / "common_mode.csv").read_text().splitlines()
+    assert rows[13] == "12,0,-7,2.830000"
+
+
+def test_common_mode_range_in_either_order(tmp_path):
+    rising = [2.60 + 0.01 * k for k in range(16)]
+    write_common_mode_states(tmp_path, rising)
+    first = post.common_mode(tmp_path)
+    write_common_mode_states(tmp_path, rising[::-1])
+    last = post.common_mode(tmp_path)
+    for figures in (first, last):
+        assert figures["cm_range_v"] == pytest.approx(0.15)
+        assert figures["cm_max_v"] == pytest.approx(2.75)
+    assert (first["cm_max_state"], last["cm_max_state"]) == (15, 0)
+
+
+def test_common_mode_fails_on_a_missing_or_garbled_state(tmp_path):
+    write_common_mode_states(tmp_path, [2.7] * 16)
+    (tmp_path / "op_3.txt").write_text("out_p = 2.8\nout_n 2.6\n")
+    with pytest.raises(netlist.NetlistError):
+        post.common_mode(tmp_path)
+    assert post.main(["common_mode", "--folder", str(tmp_path)]) == 1
+
+    # A dump without the outputs, then one whose outputs sit at a rail, then none at all
+    write_common_mode_states(tmp_path, [2.7] * 16)
+    (tmp_path / "op_3.txt").write_text("vcc = 3.3\nxdut.inner = 2.1\n")
+    with pytest.raises(post.DataError):
+        post.common_mode(tmp_path)
+    write_common_mode_states(tmp_path, [2.7] * 16, spread=1.5)
+    with pytest.raises(post.DataError):
+        post.common_mode(tmp_path)
+    (tmp_path / "op_15.txt").unlink()
+    with pytest.raises(post.DataError):
+        post.common_mode(tmp_path)
