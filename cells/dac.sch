@@ -47,12 +47,12 @@ C {lab_pin.sym} 720 -430 0 0 {name=l21 sig_type=std_logic lab=n0b}
 C {lab_pin.sym} 680 -400 0 0 {name=l22 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 720 -370 0 0 {name=l23 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 720 -400 0 0 {name=l24 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 860 -400 0 0 {name=MUFP l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 860 -400 0 0 {name=MUFP l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -430 0 0 {name=l25 sig_type=std_logic lab=signed}
 C {lab_pin.sym} 840 -400 0 0 {name=l26 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 880 -370 0 0 {name=l27 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 880 -400 0 0 {name=l28 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -400 0 0 {name=MUFN l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -400 0 0 {name=MUFN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 -430 0 0 {name=l29 sig_type=std_logic lab=nfn}
 C {lab_pin.sym} 1000 -400 0 0 {name=l30 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1040 -370 0 0 {name=l31 sig_type=std_logic lab=gnd}
@@ -120,6 +120,7 @@ C {lab_pin.sym} 1000 -170 0 0 {name=l79 sig_type=std_logic lab=n0b}
 C {lab_pin.sym} 1000 -200 0 0 {name=l80 sig_type=std_logic lab=gnd}
 T {Fixed unit. MUFP runs through the sign pair and MUFN through its complement, so each output still gets one half} -200 -40 0 0 0.2 0.2 {}
 T {and the sign path never starves at code 0, which would leave its nodes to recharge for 0.4 ns on the next code} -200 -20 0 0 0.2 0.2 {}
+T {The fixed units are 1 um by 1 um, about 12.5 uA, so full scale is 28/29 and not 7/8. That is worth 0.2 dB of mean gain at slow_hot, which the bleed's array capacitance takes back} -200 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -100 60 0 0 {name=MXC l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 30 0 0 {name=l81 sig_type=std_logic lab=busx}
 C {lab_pin.sym} -120 60 0 0 {name=l82 sig_type=std_logic lab=vref_sign}
