@@ -11,7 +11,7 @@ PYTHON_EXE ?= $(PYTHON)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup netlists benches model sim states table table-map touchstone test signoff noise_contrib crossings route_inductance bleed layout layout-png plots area clean
+.PHONY: setup netlists benches model sim states table table-map touchstone test signoff noise_contrib crossings route_inductance bleed bias layout layout-png plots area clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -44,7 +44,8 @@ build/benches/codes_pwl.spice: scripts/codes.py scripts/rfmeas.py
 build/extracted/interpolator.spice: build/layout/interpolator.gds signoff/interpolator.toml
 	signoff extract signoff/interpolator.toml interpolator --to build/extracted --out build/signoff/extract
 
-# Seed Newton at the operating point of every state at every corner, on both cores
+# Seed Newton at the operating point of every state at every corner, on both cores,
+# and of the typical corner at the drift testbench's 85 C
 SEED_INPUTS := $(NETLISTS) build/extracted/interpolator.spice signoff/rubiqa.limits.toml scripts/seed.py \
 	spice/rubiqa.spice spice/inductor.spice spice/wires_schematic.spice spice/wires_extracted.spice \
 	benches/fixture.spice benches/block.spice benches/state.ctl benches/code.ctl
@@ -53,7 +54,7 @@ build/benches/nodeset.spice: $(SEED_INPUTS)
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/seed.py --limits signoff/rubiqa.limits.toml --extracted build/extracted/interpolator.spice \
 	  --output $@ --block-output build/benches/nodeset_block.spice --law-output build/benches/nodeset_law.spice \
-	  --corner-control build/benches/seed_corner.ctl --jobs $(JOBS)
+	  --corner-control build/benches/seed_corner.ctl --typical-temperatures 85 --jobs $(JOBS)
 
 # Every bench once at the typical corner, side by side, then the 16-state table
 SPARAM_RUN := build/signoff/sim/spec/sparam/typical
@@ -102,6 +103,10 @@ NOISE_CONTRIB := build/signoff/noise_contrib_$(CORNER)
 noise_contrib: netlists benches
 	signoff sim benches/schematic_core.toml noise_contrib --corner $(CORNER) -j 1 --out $(NOISE_CONTRIB)
 	$(PYTHON) scripts/noise_contrib.py $(NOISE_CONTRIB)/spec/noise_contrib/$(CORNER)/contributions.txt
+
+# Tail currents and power-on settling at the five corners, schematic core
+bias: netlists benches
+	signoff sim benches/schematic_core.toml tail_current power_on -j 2 --out build/signoff/bias
 
 # Shortest benches at the crossings of the corners, outside sign-off
 crossings: netlists benches layout

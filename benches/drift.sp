@@ -11,11 +11,15 @@ vport_out out_p out_n dc 0 ac 0 portnum 2 z0 100
 set wr_singlescale
 set wr_vecnames
 
-* both temperatures in one run, whatever the corner's own
+* Both temperatures in one run, whatever the corner's own. Each state starts
+* from its seed at the temperature, which seed_corner.ctl reads before the
+* reset. The reset restores the deck's own temperature, so it is set again.
 foreach temperature 25 85
-  option temp = $temperature
   let k = 0
   while k < 16
+    option temp = $temperature
+    .include $ROOT/benches/seed.ctl
+    option temp = $temperature
     .include $ROOT/benches/state.ctl
     sp lin 3 59G 61G
     set state = "$&k"

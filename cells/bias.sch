@@ -8,10 +8,12 @@ C {ipin.sym} -400 -600 0 0 {name=p1 lab=iref}
 C {opin.sym} -400 -560 0 0 {name=p2 lab=vbn}
 C {opin.sym} -400 -520 0 0 {name=p3 lab=tail_i}
 C {opin.sym} -400 -480 0 0 {name=p4 lab=tail_q}
+C {opin.sym} -520 -520 0 0 {name=p10 lab=tail_base_i}
+C {opin.sym} -520 -480 0 0 {name=p11 lab=tail_base_q}
 C {opin.sym} -400 -440 0 0 {name=p5 lab=vbin}
 C {opin.sym} -400 -400 0 0 {name=p6 lab=vref_sign}
 C {opin.sym} -400 -360 0 0 {name=p7 lab=vref_mag}
-C {opin.sym} -400 -320 0 0 {name=p10 lab=vbp}
+C {opin.sym} -400 -320 0 0 {name=p12 lab=vbp}
 C {iopin.sym} -400 -280 0 0 {name=p8 lab=vcc}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=gnd}
 T {The symbol passes only w, l, ng and m, so the kit's subcircuit derives as, ad, ps and pd from w and ng} -200 -660 0 0 0.2 0.2 {}
@@ -50,18 +52,19 @@ C {sg13g2_pr/rppd.sym} 380 -480 0 0 {name=RNL w=1u l=38.5u model=rppd body=gnd s
 C {lab_pin.sym} 380 -510 0 0 {name=l23 sig_type=std_logic lab=nbot}
 C {lab_pin.sym} 380 -450 0 0 {name=l24 sig_type=std_logic lab=gnd}
 T {PMOS mirror, 50 uA units, short and wide for headroom under mbase at slow_cold} -200 -320 0 0 0.2 0.2 {}
+T {MPI and MPQ give each tail reference 150 uA. At 100 uA its VT ln 3 offset against the emitter drops moved the mirror ratio 4 % with the rsil corner} -200 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 -260 0 0 {name=MPD[3:0] l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -230 0 0 {name=l25 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} -120 -260 0 0 {name=l26 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} -80 -290 0 0 {name=l27 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -80 -260 0 0 {name=l28 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 -260 0 0 {name=MPI[1:0] l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 -230 0 0 {name=l29 sig_type=std_logic lab=tail_i}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -260 0 0 {name=MPI[2:0] l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 -230 0 0 {name=l29 sig_type=std_logic lab=helper_i}
 C {lab_pin.sym} 40 -260 0 0 {name=l30 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 80 -290 0 0 {name=l31 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 80 -260 0 0 {name=l32 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 220 -260 0 0 {name=MPQ[1:0] l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 -230 0 0 {name=l33 sig_type=std_logic lab=tail_q}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -260 0 0 {name=MPQ[2:0] l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 -230 0 0 {name=l33 sig_type=std_logic lab=helper_q}
 C {lab_pin.sym} 200 -260 0 0 {name=l34 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 240 -290 0 0 {name=l35 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 240 -260 0 0 {name=l36 sig_type=std_logic lab=vcc}
@@ -243,3 +246,49 @@ C {lab_pin.sym} 1780 -210 0 0 {name=l336 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/cap_cmim.sym} 1940 -240 0 0 {name=CBY model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1940 -270 0 0 {name=l337 sig_type=std_logic lab=bref}
 C {lab_pin.sym} 1940 -210 0 0 {name=l338 sig_type=std_logic lab=vcc}
+T {Tail base followers. QHI and QHQ feed the 21 bases of each tail mirror, so that the reference HBT gets all of the PMOS current but a follower's base current. The bases took 18 % of it at slow_hot} 1100 -380 0 0 0.2 0.2 {}
+T {QCI and QCQ hold the reference collector at vbin less a VBE, as the input pairs hold the tail collectors, so the reference sees a tail unit's VCE over supply and temperature and heats with it} 1100 -360 0 0 0.2 0.2 {}
+T {RHI and RHQ, 23 kohm, keep about 40 uA in each follower. CHI and CHQ, 0.2 pF, make the follower base the loop's dominant pole, with no peaking at any corner} 1100 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1060 -120 0 0 {name=QCI model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1040 -120 0 0 {name=l240 sig_type=std_logic lab=vbin}
+C {lab_pin.sym} 1080 -120 0 0 {name=l241 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1080 -150 0 0 {name=l219 sig_type=std_logic lab=helper_i}
+C {lab_pin.sym} 1080 -90 0 0 {name=l220 sig_type=std_logic lab=tail_i}
+C {sg13g2_pr/npn13G2.sym} 1160 -220 0 0 {name=QHI model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1180 -250 0 0 {name=l206 sig_type=std_logic lab=helper_c}
+C {lab_pin.sym} 1140 -220 0 0 {name=l207 sig_type=std_logic lab=helper_i}
+C {lab_pin.sym} 1180 -190 0 0 {name=l208 sig_type=std_logic lab=tail_base_i}
+C {lab_pin.sym} 1180 -220 0 0 {name=l209 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1180 -120 0 0 {name=RHI w=1u l=88u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1180 -150 0 0 {name=l210 sig_type=std_logic lab=tail_base_i}
+C {lab_pin.sym} 1180 -90 0 0 {name=l211 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1220 -120 0 0 {name=QCQ model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1200 -120 0 0 {name=l242 sig_type=std_logic lab=vbin}
+C {lab_pin.sym} 1240 -120 0 0 {name=l243 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1240 -150 0 0 {name=l222 sig_type=std_logic lab=helper_q}
+C {lab_pin.sym} 1240 -90 0 0 {name=l223 sig_type=std_logic lab=tail_q}
+C {sg13g2_pr/npn13G2.sym} 1320 -220 0 0 {name=QHQ model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1340 -250 0 0 {name=l212 sig_type=std_logic lab=helper_c}
+C {lab_pin.sym} 1300 -220 0 0 {name=l213 sig_type=std_logic lab=helper_q}
+C {lab_pin.sym} 1340 -190 0 0 {name=l214 sig_type=std_logic lab=tail_base_q}
+C {lab_pin.sym} 1340 -220 0 0 {name=l215 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1340 -120 0 0 {name=RHQ w=1u l=88u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1340 -150 0 0 {name=l216 sig_type=std_logic lab=tail_base_q}
+C {lab_pin.sym} 1340 -90 0 0 {name=l217 sig_type=std_logic lab=gnd}
+T {Two collector diodes, shared by both followers, hold their VCE to about 0.4 to 1.2 V over the corners instead of vcc - tail_base} 1100 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1240 -420 0 0 {name=QHC1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1260 -450 0 0 {name=l224 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1220 -420 0 0 {name=l225 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1260 -390 0 0 {name=l226 sig_type=std_logic lab=helper_d}
+C {lab_pin.sym} 1260 -420 0 0 {name=l227 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1400 -420 0 0 {name=QHC2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1420 -450 0 0 {name=l228 sig_type=std_logic lab=helper_d}
+C {lab_pin.sym} 1380 -420 0 0 {name=l229 sig_type=std_logic lab=helper_d}
+C {lab_pin.sym} 1420 -390 0 0 {name=l230 sig_type=std_logic lab=helper_c}
+C {lab_pin.sym} 1420 -420 0 0 {name=l231 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1080 -20 0 0 {name=CHI model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 -50 0 0 {name=l236 sig_type=std_logic lab=helper_i}
+C {lab_pin.sym} 1080 10 0 0 {name=l237 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1240 -20 0 0 {name=CHQ model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 1240 -50 0 0 {name=l238 sig_type=std_logic lab=helper_q}
+C {lab_pin.sym} 1240 10 0 0 {name=l239 sig_type=std_logic lab=gnd}

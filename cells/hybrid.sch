@@ -73,7 +73,9 @@ T {isolated-port loads, 24 ohm in rppd. The quadrature follows this load at abou
 T {AC coupling, 1 pF} -40 20 0 0 0.2 0.2 {}
 T {series match into the VGA input with its drawn wiring, 145 pH for I and 146 pH for Q. The extracted core puts about 15 fF on each base net, which lowers the input resistance, so the match is shorter than the first 249 pH. Any difference between them moves the quadrature about 6 deg per 10 pH} -40 180 0 0 0.2 0.2 {}
 T {Shortening both from 183 and 172 pH raised the slow_hot mean gain by about 0.6 dB for about 0.3 deg more phase error at typical. The I side lost 11 pH more, which cut the Q excess by 0.3 dB, and the isolated-port loads took back the quadrature} -40 200 0 0 0.2 0.2 {}
-T {base bias feed, 5 kohm} 480 20 0 0 0.2 0.2 {}
+T {base bias feed, 2.5 kohm. With the 1 pF coupling capacitor it sets the time constant, 3 ns, in which the input-pair bases come up at power-on.} 480 -20 0 0 0.2 0.2 {}
+T {The tails follow the bases' level through their VCE and heating, and come within 1 % of their current by 9 ns at every corner (12 to 16 ns with 5 kohm)} 480 0 0 0 0.2 0.2 {}
+T {The lower value costs 0.06 dB of gain and 0.05 dB of noise figure at slow_hot} 480 20 0 0 0.2 0.2 {}
 T {Fed ahead of the match inductor, where the port is near 20 ohm, so the} 480 40 0 0 0.2 0.2 {}
 T {feed resistors take under 0.1 dB of the signal.} 480 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 120 0 0 {name=C9 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
@@ -82,7 +84,7 @@ C {lab_pin.sym} 0 150 0 0 {name=p46 sig_type=std_logic lab=feed_q_p}
 C {ind_q13.sym} 0 280 0 0 {name=L9 l=146p spiceprefix=X}
 C {lab_pin.sym} 0 250 0 0 {name=p47 sig_type=std_logic lab=feed_q_p}
 C {lab_pin.sym} 0 310 0 0 {name=p48 sig_type=std_logic lab=q_p}
-C {sg13g2_pr/rppd.sym} 480 120 0 0 {name=R3 w=0.5e-6 l=9.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 480 120 0 0 {name=R3 w=0.5e-6 l=4.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 90 0 0 {name=p49 sig_type=std_logic lab=feed_q_p}
 C {lab_pin.sym} 480 150 0 0 {name=p50 sig_type=std_logic lab=vbias}
 C {sg13g2_pr/cap_cmim.sym} 120 120 0 0 {name=C10 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
@@ -91,7 +93,7 @@ C {lab_pin.sym} 120 150 0 0 {name=p52 sig_type=std_logic lab=feed_i_p}
 C {ind_q13.sym} 120 280 0 0 {name=L10 l=145p spiceprefix=X}
 C {lab_pin.sym} 120 250 0 0 {name=p53 sig_type=std_logic lab=feed_i_p}
 C {lab_pin.sym} 120 310 0 0 {name=p54 sig_type=std_logic lab=i_p}
-C {sg13g2_pr/rppd.sym} 600 120 0 0 {name=R4 w=0.5e-6 l=9.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 120 0 0 {name=R4 w=0.5e-6 l=4.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 90 0 0 {name=p55 sig_type=std_logic lab=feed_i_p}
 C {lab_pin.sym} 600 150 0 0 {name=p56 sig_type=std_logic lab=vbias}
 C {sg13g2_pr/cap_cmim.sym} 240 120 0 0 {name=C11 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
@@ -100,7 +102,7 @@ C {lab_pin.sym} 240 150 0 0 {name=p58 sig_type=std_logic lab=feed_q_n}
 C {ind_q13.sym} 240 280 0 0 {name=L11 l=146p spiceprefix=X}
 C {lab_pin.sym} 240 250 0 0 {name=p59 sig_type=std_logic lab=feed_q_n}
 C {lab_pin.sym} 240 310 0 0 {name=p60 sig_type=std_logic lab=q_n}
-C {sg13g2_pr/rppd.sym} 720 120 0 0 {name=R5 w=0.5e-6 l=9.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 120 0 0 {name=R5 w=0.5e-6 l=4.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 90 0 0 {name=p61 sig_type=std_logic lab=feed_q_n}
 C {lab_pin.sym} 720 150 0 0 {name=p62 sig_type=std_logic lab=vbias}
 C {sg13g2_pr/cap_cmim.sym} 360 120 0 0 {name=C12 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
@@ -109,6 +111,6 @@ C {lab_pin.sym} 360 150 0 0 {name=p64 sig_type=std_logic lab=feed_i_n}
 C {ind_q13.sym} 360 280 0 0 {name=L12 l=145p spiceprefix=X}
 C {lab_pin.sym} 360 250 0 0 {name=p65 sig_type=std_logic lab=feed_i_n}
 C {lab_pin.sym} 360 310 0 0 {name=p66 sig_type=std_logic lab=i_n}
-C {sg13g2_pr/rppd.sym} 840 120 0 0 {name=R6 w=0.5e-6 l=9.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 120 0 0 {name=R6 w=0.5e-6 l=4.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 90 0 0 {name=p67 sig_type=std_logic lab=feed_i_n}
 C {lab_pin.sym} 840 150 0 0 {name=p68 sig_type=std_logic lab=vbias}

@@ -16,10 +16,12 @@ C {ipin.sym} -200 -160 0 0 {name=p9 lab=pd_qp}
 C {ipin.sym} -200 -130 0 0 {name=p10 lab=pd_qn}
 C {ipin.sym} -200 -100 0 0 {name=p11 lab=tail_i}
 C {ipin.sym} -200 -70 0 0 {name=p12 lab=tail_q}
-C {ipin.sym} -200 -40 0 0 {name=p15 lab=bl_ip}
-C {ipin.sym} -200 -10 0 0 {name=p16 lab=bl_in}
-C {ipin.sym} -200 20 0 0 {name=p17 lab=bl_qp}
-C {ipin.sym} -200 50 0 0 {name=p18 lab=bl_qn}
+C {ipin.sym} -320 -100 0 0 {name=p15 lab=tail_base_i}
+C {ipin.sym} -320 -70 0 0 {name=p16 lab=tail_base_q}
+C {ipin.sym} -200 -40 0 0 {name=p19 lab=bl_ip}
+C {ipin.sym} -200 -10 0 0 {name=p20 lab=bl_in}
+C {ipin.sym} -200 20 0 0 {name=p21 lab=bl_qp}
+C {ipin.sym} -200 50 0 0 {name=p22 lab=bl_qn}
 C {iopin.sym} -200 80 0 0 {name=p13 lab=vcc}
 C {iopin.sym} -200 110 0 0 {name=p14 lab=gnd}
 T {load, 100 ohm a side, narrow to keep the output capacitance low} 0 -560 0 0 0.2 0.2 {}
@@ -79,11 +81,11 @@ C {lab_pin.sym} 320 20 0 1 {name=l38 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rsil.sym} 320 110 0 0 {name=RIDEG2[7:0] w=1u l=21.8u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 80 0 1 {name=l39 sig_type=std_logic lab=ei_n[7:0]}
 C {lab_pin.sym} 320 140 0 1 {name=l40 sig_type=std_logic lab=ti}
-T {I tail, 20 Nx = 1 units at 300 uA, each with its own 302 ohm emitter resistor, mirrored from tail_i} 0 220 0 0 0.2 0.2 {}
+T {I tail, 20 Nx = 1 units at 312 uA, each with its own 302 ohm emitter resistor, mirrored from the 150 uA reference on tail_i. Their bases are on tail_base_i, driven by a follower in the bias cell} 0 220 0 0 0.2 0.2 {}
 T {At slow_cold the tail VCE is 0.36 V with 0.52 V forward on the base-collector junction. Its current there is 0.9 % below its value at 0.86 V, with the same output conductance down to 0.2 V} 0 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QITAIL[19:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 270 0 1 {name=l41 sig_type=std_logic lab=ti}
-C {lab_pin.sym} -20 300 0 0 {name=l42 sig_type=std_logic lab=tail_i}
+C {lab_pin.sym} -20 300 0 0 {name=l42 sig_type=std_logic lab=tail_base_i}
 C {lab_pin.sym} 20 330 0 1 {name=l43 sig_type=std_logic lab=si[19:0]}
 C {lab_pin.sym} 20 300 0 1 {name=l44 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rsil.sym} 20 390 0 0 {name=RITAIL[19:0] w=0.5u l=20.7u model=rsil body=gnd spiceprefix=X b=0 m=1}
@@ -91,10 +93,11 @@ C {lab_pin.sym} 20 360 0 1 {name=l45 sig_type=std_logic lab=si[19:0]}
 C {lab_pin.sym} 20 420 0 1 {name=l46 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 300 300 0 0 {name=QIREF model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 320 270 0 1 {name=l47 sig_type=std_logic lab=tail_i}
-C {lab_pin.sym} 280 300 0 0 {name=l48 sig_type=std_logic lab=tail_i}
+C {lab_pin.sym} 280 300 0 0 {name=l48 sig_type=std_logic lab=tail_base_i}
 C {lab_pin.sym} 320 330 0 1 {name=l49 sig_type=std_logic lab=ri}
 C {lab_pin.sym} 320 300 0 1 {name=l50 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 320 390 0 0 {name=RIREF w=0.5u l=100u model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {RIREF, 774 ohm, sets 312 uA a unit at typical from 150 uA} 280 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 320 390 0 0 {name=RIREF w=0.5u l=55.1u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 360 0 1 {name=l51 sig_type=std_logic lab=ri}
 C {lab_pin.sym} 320 420 0 1 {name=l52 sig_type=std_logic lab=gnd}
 T {quad base bypass, 486 fF} 900 220 0 0 0.2 0.2 {}
@@ -154,10 +157,10 @@ C {lab_pin.sym} 1720 20 0 1 {name=l90 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rsil.sym} 1720 110 0 0 {name=RQDEG2[7:0] w=1u l=21.8u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 80 0 1 {name=l91 sig_type=std_logic lab=eq_n[7:0]}
 C {lab_pin.sym} 1720 140 0 1 {name=l92 sig_type=std_logic lab=tq}
-T {Q tail, 20 Nx = 1 units at 300 uA, each with its own 302 ohm emitter resistor, mirrored from tail_q} 1400 220 0 0 0.2 0.2 {}
+T {Q tail, 20 Nx = 1 units at 312 uA, each with its own 302 ohm emitter resistor, mirrored from the 150 uA reference on tail_q. Their bases are on tail_base_q, driven by a follower in the bias cell} 1400 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1400 300 0 0 {name=QQTAIL[19:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1420 270 0 1 {name=l93 sig_type=std_logic lab=tq}
-C {lab_pin.sym} 1380 300 0 0 {name=l94 sig_type=std_logic lab=tail_q}
+C {lab_pin.sym} 1380 300 0 0 {name=l94 sig_type=std_logic lab=tail_base_q}
 C {lab_pin.sym} 1420 330 0 1 {name=l95 sig_type=std_logic lab=sq[19:0]}
 C {lab_pin.sym} 1420 300 0 1 {name=l96 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rsil.sym} 1420 390 0 0 {name=RQTAIL[19:0] w=0.5u l=20.7u model=rsil body=gnd spiceprefix=X b=0 m=1}
@@ -165,10 +168,11 @@ C {lab_pin.sym} 1420 360 0 1 {name=l97 sig_type=std_logic lab=sq[19:0]}
 C {lab_pin.sym} 1420 420 0 1 {name=l98 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1700 300 0 0 {name=QQREF model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1720 270 0 1 {name=l99 sig_type=std_logic lab=tail_q}
-C {lab_pin.sym} 1680 300 0 0 {name=l100 sig_type=std_logic lab=tail_q}
+C {lab_pin.sym} 1680 300 0 0 {name=l100 sig_type=std_logic lab=tail_base_q}
 C {lab_pin.sym} 1720 330 0 1 {name=l101 sig_type=std_logic lab=rq}
 C {lab_pin.sym} 1720 300 0 1 {name=l102 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1720 390 0 0 {name=RQREF w=0.5u l=100u model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {RQREF, 774 ohm, sets 312 uA a unit at typical from 150 uA} 1680 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1720 390 0 0 {name=RQREF w=0.5u l=55.1u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 360 0 1 {name=l103 sig_type=std_logic lab=rq}
 C {lab_pin.sym} 1720 420 0 1 {name=l104 sig_type=std_logic lab=gnd}
 T {quad base bypass, 486 fF} 2300 220 0 0 0.2 0.2 {}

@@ -303,7 +303,7 @@ corner more strongly than re follows the HBT corner (``crossing_gain`` in
 ``signoff/pending``). The slow_hot tail current is also 10 % low (5.59 mA
 against 6.25 mA at typical), because the 20 tail units draw 18 µA of base
 current from the reference branch there. Base-current compensation of that
-mirror would win back about 0.9 dB at slow_hot and has not been built.
+mirror was built later (see Tail current low at slow_hot).
 
 Model fit on its bounds
 -----------------------
@@ -473,3 +473,84 @@ the ratio under 0.88, but the bleed then took 15.7 ns at slow_cold and 13.6 ns
 at typical to come within 1 %. This is still open. It needs either a tail
 start that does not stall at −20 °C, or a bleed reference that is limited by
 a copy of the tail current.
+
+Tail current low at slow_hot
+----------------------------
+
+The tails ran 10.8 % below their typical current at slow_hot (5.57 mA against
+6.24 mA) and 3.9 % above it at fast_cold. The operating points of state 0 at
+the five corners (schematic core) split the error three ways. The 21 bases on
+``tail_i`` took 2.9 % (fast_cold) to 17.8 % (slow_hot) of the 104 µA that the
+PMOS mirror delivered, since β fell from 2150 to 307. The PMOS output, at
+2.2 to 2.6 V of source-drain voltage against the diode's 1.0 to 1.1 V, gave
+3 to 4 % more than the diode, which moved only ±1 % over the corners. The mirror
+ratio moved from 3.19 to 3.28, because the VT ln 3 between a 100 µA
+reference and 300 µA units does not follow the rsil corner as the emitter
+drops do. The base current was the cause. Each tail's bases now have their
+own port (``tail_base_i``, ``tail_base_q``), driven by a follower in the bias
+cell, and the reference carries 150 µA, which halves the ratio's rsil
+sensitivity. The tails are within −1.5 % and +1.8 % of typical
+(``doc/bias.rst``), and the supply power at typical rose by 0.7 mW to about
+54.3 mW.
+
+Tail follower over the HBT voltage limit
+----------------------------------------
+
+The first follower had its collector on vcc and the reference its collector
+on the follower base, two VBE above its emitter. At fast_cold the follower's
+VCE was 2.5 V and the reference's 1.6 V, both over the 1.5 V of ``hbt_vce``,
+and the reference showed a negative base current from avalanche. Two
+collector diodes shared by both followers now hold the follower VCE to 0.5 to
+1.2 V, and the reference collector sits below the follower base (see below).
+
+Tail follower loop peaking
+--------------------------
+
+A 5 kΩ resistor between the follower base and the reference collector, to
+bring the reference's VCE near 1 V, put a pole at about 0.7 GHz into the
+follower loop. The impedance at the follower base peaked tenfold at 1.7 to
+2.6 GHz. A diode in its place removed the pole, and 0.2 pF on the follower
+base (CHI, CHQ) removed the remaining 1.5-fold peaking. The diode was
+replaced by the cascode of the next entry, which keeps the loop free of
+peaking at every corner.
+
+Tails creeping after power-on
+-----------------------------
+
+With the diode, the reference worked at about 0.75 V of VCE at every corner,
+while the tail units' VCE follows the supply from 0.36 V (slow_cold) to
+1.05 V (fast_hot). At fast_hot the units heated 2.5 K more than the reference,
+and the tails crept up with the 4.9 ns thermal time constant to 1 % of their
+final current only at 11.7 ns. A fixed 1.9 kΩ drop in its place raised the
+reference's VCE and heating at every corner, which fixed fast_hot but made the
+reference hotter than the units at slow_cold, so that the tails settled
+before ``vbn`` there. The reference collector now sits one VBE below
+``vbin``, through a cascode HBT (QCI, QCQ), so the reference sees a unit's
+VCE at every corner and the units heat at most 1.8 K more.
+
+Input-pair bases slow at power-on
+---------------------------------
+
+At slow_cold the tail units stayed saturated, their collectors under 0.2 V,
+until 12 ns after power-on, and the output common mode came within 10 mV only
+at 12.1 ns (``benches/power_on.sp``, schematic core). The input-pair bases are
+fed from ``vbin`` through 5 kΩ behind the hybrid's 1 pF coupling capacitors,
+a 6 ns time constant, and the tails have the least headroom at slow_cold. The
+feed is now 2.5 kΩ, which costs 0.06 dB of mean gain and 0.05 dB of noise
+figure at slow_hot. 3.3 kΩ left the tails at fast_hot within 1 % only at
+10.0 ns, because the units' VCE and heating still followed the bases there.
+
+Drift testbench from an unsettled bias
+--------------------------------------
+
+``drift`` at typical needed dynamic gmin stepping in 27 of its 32 operating
+points and the transient fallback in one. The deck did not include
+``seed.ctl``, so every state started from state 0's seed at 25 °C, and no
+seed existed for the typical supply at 85 °C. ``scripts/seed.py`` now solves
+the chain at the typical corner at 85 °C as a sixth seed corner
+(``--typical-temperatures 85``), and ``drift`` includes ``seed.ctl`` for each
+state. The reset in ``seed.ctl`` restores the deck's own temperature, so the
+deck sets ``option temp`` before it, for ``seed_corner.ctl`` to read, and
+again after it. All 32 operating points now converge without gmin stepping,
+and the phase drift is 0.31° (``signoff sim signoff/rubiqa.toml drift
+--corner typical``).

@@ -9,7 +9,7 @@ set tail_units 20
 set quad_resistor {1 0.5}
 set pair_resistor {1 21.8}
 set tail_resistor {0.5 20.7}
-set reference_resistor {0.5 100}
+set reference_resistor {0.5 55.1}
 set load_resistor {2 27.4}
 set bleed_resistor {1 20.4}
 set bypass_capacitor {18 18}
@@ -265,15 +265,15 @@ proc core {names} {
         set tiles {}
         for {set k 0} {$k < $per_row} {incr k} {
             if {$r == 1 && $k == $per_row / 2} {
-                lappend tiles [list reference $n(tail_i) $n(tail_i) $n(ri)]
+                lappend tiles [list reference $n(tail_i) $n(tail_base) $n(ri)]
             } elseif {$placed < $tail_units} {
-                lappend tiles [list unit $n(ti) $n(tail_i) gnd]
+                lappend tiles [list unit $n(ti) $n(tail_base) gnd]
                 incr placed
             } else {
                 lappend tiles {dummy gnd gnd gnd}
             }
         }
-        slots [list $n(ti) $n(tail_i) gnd] [list $n(tail_i) $n(ri)] $tail_emitter
+        slots [list $n(ti) $n(tail_i) gnd] [list $n(tail_base) $n(ri)] $tail_emitter
         row $pair_mid $y 1 [with_dummies $tiles] [list $tail_cell [lindex $tail_resistor 1]] tail
         lappend tail_rows $y
         set y [expr {$y + $row_top + $row_gap + $half - $tail_emitter}]
@@ -310,7 +310,7 @@ proc core {names} {
     }
     set core_top [expr {[lindex $quad_rows end] + $half - $quad_emitter}]
 
-    # Outer columns: base trunks and capacitors beside the quad, the tail trunk beside the tail,
+    # Outer columns: base trunks and capacitors beside the quad, the reference collector and tail base trunks beside the tail,
     # the reference resistor and a gnd trunk beyond the input pair
     set size [lindex $bypass_capacitor 0]
     set cap_half [expr {$size / 2.0 + 0.6}]
@@ -327,6 +327,7 @@ proc core {names} {
         $n(pd_ip) $pd_ip_u $quad_bottom $core_top \
         gnd $cap_gnd_u $quad_bottom $core_top \
         $n(tail_i) [expr {$tail_right + $trunk_pitch}] 0 $tail_top \
+        $n(tail_base) [expr {$tail_right + 2 * $trunk_pitch}] 0 $tail_top \
         gnd $gnd_outer 0 $core_top]
 
     # Reference resistor upright beyond the input pair, from the reference bus to the gnd bus above it
@@ -444,7 +445,7 @@ proc core {names} {
     }
 
     # Trunk metal, each port labelled at its trunk's lower end
-    set port_nets [list $n(tail_i) $n(pd_in) $n(pd_ip) gnd]
+    set port_nets [list $n(tail_i) $n(tail_base) $n(pd_in) $n(pd_ip) gnd]
     foreach key [array names span] {
         lassign [split $key ,] net u
         set low [tcl::mathfunc::min {*}$span($key)]
@@ -539,10 +540,10 @@ load interpolator -silent
 # Draw the I core left of the centre line and the Q core as its mirror image
 puts "layout: drawing the I core"
 set side -1
-array set route_i [core {i_p i_p i_n i_n pd_ip pd_ip pd_in pd_in tail_i tail_i ci_p ci_p ci_n ci_n ti ti ri ri bl_p bl_ip bl_n bl_in}]
+array set route_i [core {i_p i_p i_n i_n pd_ip pd_ip pd_in pd_in tail_i tail_i tail_base tail_base_i ci_p ci_p ci_n ci_n ti ti ri ri bl_p bl_ip bl_n bl_in}]
 puts "layout: drawing the Q core"
 set side 1
-array set route_q [core {i_p q_p i_n q_n pd_ip pd_qp pd_in pd_qn tail_i tail_q ci_p cq_p ci_n cq_n ti tq ri rq bl_p bl_qp bl_n bl_qn}]
+array set route_q [core {i_p q_p i_n q_n pd_ip pd_qp pd_in pd_qn tail_i tail_q tail_base tail_base_q ci_p cq_p ci_n cq_n ti tq ri rq bl_p bl_qp bl_n bl_qn}]
 
 # Summing load on the centre line, between the two output channels of the quads:
 # out_p and out_n bars below the resistors, vcc above them

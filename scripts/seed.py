@@ -9,7 +9,9 @@ that the parameters seed_corner and seed_state select, and seed_corner.ctl
 sets seed_corner from the run's supply and temperature. The model testbench's
 gain-law codes (each code of one path with the other at 0) have seeds of
 their own on the extracted core, in a file of their own, under seed_state
-indices after the nominal states (law_index). Values are fixed
+indices after the nominal states (law_index). The drift testbench runs the
+typical corner at other temperatures within one run, so the chain is also
+solved there, as extra corners after those of the limits file. Values are fixed
 numbers, so that a node that a netlist lacks (an extracted node in a run of
 the schematic core, or the other way round) only draws a warning. The seeds
 guide the first iterations only and do not change the solution.
@@ -59,6 +61,23 @@ def read_corners(path):
     if not typical:
         raise SeedError(f"{path} has no corner named {TYPICAL}")
     return typical + [corner for corner in corners if corner["name"] != TYPICAL]
+
+
+def extra_corners(corners, temperatures):
+    """The typical corner at other temperatures, for testbenches that change the temperature in a run.
+
+    seed_corner.ctl tells corners apart by supply and temperature, so an extra
+    corner must not share both with another.
+    """
+    taken = {(corner["vdd"], corner["temp"]) for corner in corners}
+    extra = []
+    for temperature in temperatures:
+        corner = {**corners[0], "name": f"{TYPICAL}_{temperature:g}c", "temp": temperature}
+        if (corner["vdd"], corner["temp"]) in taken:
+            raise SeedError(f"{corner['name']} has the supply and temperature of another corner")
+        taken.add((corner["vdd"], corner["temp"]))
+        extra.append(corner)
+    return extra
 
 
 def libraries(kit, corner):
@@ -295,6 +314,8 @@ def main(argv=None):
     parser.add_argument("--block-output", required=True, help="nodeset file of the block testbench")
     parser.add_argument("--law-output", required=True, help="nodeset file of the model testbench's gain-law codes")
     parser.add_argument("--corner-control", required=True, help="control lines that pick the corner")
+    parser.add_argument("--typical-temperatures", type=float, nargs="*", default=[],
+                        help="other temperatures at which the typical corner's chain is solved")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
     args = parser.parse_args(argv)
     root = Path(args.root).resolve()
@@ -306,6 +327,8 @@ def main(argv=None):
 
     try:
         corners = read_corners(args.limits)
+        limit_count = len(corners)
+        corners += extra_corners(corners, args.typical_temperatures)
 
         # Leaf netlists as subcircuits, once with the schematic core and once with the extracted one
         bench_folder = root / "build" / "benches"
@@ -368,7 +391,9 @@ def main(argv=None):
                         start = scratch / f"start_{deck}_{kind}.spice"
                         start.write_text(".param seed_state=0 seed_corner=0\n"
                                          + "\n".join(start_lines(solutions[(kind, deck)][0])) + "\n")
-                        ready += [(kind, deck, corner, start) for corner in range(1, len(corners))]
+                        # The extra temperatures need the chain alone
+                        last = len(corners) if deck == "chain" else limit_count
+                        ready += [(kind, deck, corner, start) for corner in range(1, last)]
     except (SeedError, OSError, subprocess.TimeoutExpired) as error:
         for path in (args.output, args.block_output, args.law_output):
             Path(path).unlink(missing_ok=True)
@@ -379,7 +404,7 @@ def main(argv=None):
     merged = {}
     for deck, path in (("chain", args.output), ("block", args.block_output)):
         merged[deck] = {index: merge(solutions[("extracted", deck)][index], solutions[("schematic", deck)][index])
-                        for index in range(len(corners))}
+                        for index in sorted(solutions[("extracted", deck)])}
         lines = nodeset_blocks(merged[deck])
         Path(path).write_text(header_line + "\n".join(lines) + "\n")
         print(f"seed: wrote {sum(line.startswith('.nodeset') for line in lines)} nodeset lines to {path}")

@@ -7,8 +7,8 @@ xbalun rf_in bal_p bal_n gnd balun
 xhybrid bal_p bal_n vga_ip vga_in vga_qp vga_qn vbin gnd hybrid
 
 * drawn core: both VGAs and the shared load
-xcore vga_ip vga_in vga_qp vga_qn out_p out_n pd_ip pd_in pd_qp pd_qn tail_i tail_q bl_ip bl_in bl_qp bl_qn vcc gnd
-+ interpolator
+xcore vga_ip vga_in vga_qp vga_qn out_p out_n pd_ip pd_in pd_qp pd_qn tail_i tail_q tail_base_i tail_base_q
++ bl_ip bl_in bl_qp bl_qn vcc gnd interpolator
 
 * gain control of the I and Q VGAs
 xpd_i vcc pd_ip pd_in gnd predistortion
@@ -20,7 +20,7 @@ xdac_q q_sign q_mag2 q_mag1 q_mag0 pd_qp pd_qn vbn vref_sign vref_mag gnd dac
 xbleed_i i_mag2 i_mag1 i_mag0 vbp bl_ip bl_in vcc gnd bleed
 xbleed_q q_mag2 q_mag1 q_mag0 vbp bl_qp bl_qn vcc gnd bleed
 
-xbias iref vbn tail_i tail_q vbin vref_sign vref_mag vbp vcc gnd bias
+xbias iref vbn tail_i tail_q tail_base_i tail_base_q vbin vref_sign vref_mag vbp vcc gnd bias
 
 * Estimated wire loads between the blocks. The RF nets are short runs on the
 * top metals; the DAC and bias nets cross to the blocks beside the core.
@@ -38,6 +38,8 @@ cw_pd_qp pd_qp gnd 6f
 cw_pd_qn pd_qn gnd 6f
 cw_tail_i tail_i gnd 3f
 cw_tail_q tail_q gnd 3f
+cw_tail_base_i tail_base_i gnd 3f
+cw_tail_base_q tail_base_q gnd 3f
 cw_vbin vbin gnd 10f
 cw_vbn vbn gnd 20f
 cw_vref_sign vref_sign gnd 10f
@@ -61,6 +63,8 @@ cc_pd_ip pd_ip gnd {28e-15*core_wires}
 cc_pd_in pd_in gnd {28e-15*core_wires}
 cc_pd_qp pd_qp gnd {28e-15*core_wires}
 cc_pd_qn pd_qn gnd {28e-15*core_wires}
-cc_tail_i tail_i gnd {38e-15*core_wires}
-cc_tail_q tail_q gnd {38e-15*core_wires}
+cc_tail_i tail_i gnd {4e-15*core_wires}
+cc_tail_q tail_q gnd {4e-15*core_wires}
+cc_tail_base_i tail_base_i gnd {34e-15*core_wires}
+cc_tail_base_q tail_base_q gnd {34e-15*core_wires}
 .ends rubiqa

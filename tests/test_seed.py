@@ -94,3 +94,15 @@ def test_law_blocks_leave_out_the_chains_steady_nodes():
     assert not any("bias" in line for line in lines)
     with pytest.raises(seed.SeedError):
         seed.law_blocks(chains, {"i": {0: codes[:14]}, "q": {0: codes}})
+
+
+def test_extra_corners_keep_the_typical_supply_and_get_their_own_seed_corner():
+    corners = [{"name": "typical", "process": "tt", "vdd": 3.3, "temp": 25},
+               {"name": "slow_hot", "process": "ss", "vdd": 3.135, "temp": 85}]
+    extra = seed.extra_corners(corners, [85])
+    assert extra == [{"name": "typical_85c", "process": "tt", "vdd": 3.3, "temp": 85}]
+    control = seed.corner_control(corners + extra)
+    assert "abs(seed_vdd - 3.3) lt 1e-6" in control and "let seed_corner = 2" in control
+    for temperatures in ([25], [85, 85]):
+        with pytest.raises(seed.SeedError):
+            seed.extra_corners(corners, temperatures)
