@@ -94,6 +94,13 @@ def cell_netlist(path):
     """An xschem leaf netlist with its .subckt and .ends lines restored."""
     text = Path(path).read_text()
     text = re.sub(r"^\*\*\.subckt", ".subckt", text, flags=re.M)
+
+    # A long port list goes on over commented continuation lines
+    lines = text.split("\n")
+    for index in range(1, len(lines)):
+        if lines[index].startswith("*+") and lines[index - 1].startswith((".subckt", "+")):
+            lines[index] = lines[index][1:]
+    text = "\n".join(lines)
     text = re.sub(r"^\*\*\.ends", ".ends", text, flags=re.M)
     return re.sub(r"^\.end\s*$", "", text, flags=re.M)
 

@@ -106,3 +106,12 @@ def test_extra_corners_keep_the_typical_supply_and_get_their_own_seed_corner():
     for temperatures in ([25], [85, 85]):
         with pytest.raises(seed.SeedError):
             seed.extra_corners(corners, temperatures)
+
+
+def test_long_port_list_is_restored(tmp_path):
+    print("seed: a leaf whose port list goes on over a continuation line")
+    path = tmp_path / "cell.spice"
+    path.write_text("** sch_path: cell.sch\n**.subckt cell a b c\n*+ d e\n*.ipin a\nR1 a b 1k\n**.ends\n.end\n")
+    text = seed.cell_netlist(path)
+    assert ".subckt cell a b c\n+ d e\n*.ipin a" in text
+    assert ".ends" in text and "*+" not in text

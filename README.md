@@ -9,16 +9,22 @@ which drives the next stage's 100 Ω differential input. Each VGA's quad is
 steered by an inverse-tanh predistortion cell, fed by a 4-bit sign-magnitude
 current-steering DAC in sg13_hv MOS, so that the 60 GHz gain is linear in the
 code and the nominal codes place the output on a circle of radius 7.
+A code-following bleed, a PMOS current array switched by the magnitude pins,
+feeds each quad's two common-emitter nodes with about 0.78·(7 − m)/7 of the
+input transistor's current, where m is that VGA's code magnitude. The input
+pair keeps its fixed current, and the idle quad at code 0 runs on about a
+fifth of it, so its noise falls.
 
 ```
             balun           hybrid + VGA input match   interpolator
  rf_in ──> [50 Ω to   ]──> [two lumped    ]──I──> [VGA I ]──┐
            [39 Ω diff ]    [90° hybrids   ]──Q──> [VGA Q ]──┴─> load ──> out_p, out_n
-                                                    ^    ^
-                               predistortion I ─────┘    └──── predistortion Q
+                                                  ^  ^  ^  ^
+                        bleed I (i_mag2..0) ──────┘  │  │  └────── bleed Q (q_mag2..0)
+                              predistortion I ───────┘  └──── predistortion Q
                                      ^                               ^
                                 DAC I (i_sign, i_mag2..0)       DAC Q (q_sign, q_mag2..0)
-                      bias (iref from the bench) ──> tails, input-pair bases, DAC unit current
+                      bias (iref from the bench) ──> tails, input-pair bases, DAC unit current, bleed gate
 ```
 
 ## Results
