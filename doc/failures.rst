@@ -453,3 +453,14 @@ the ratio under 0.88, but the bleed then took 15.7 ns at slow_cold and 13.6 ns
 at typical to come within 1 %. This is still open. It needs either a tail
 start that does not stall at −20 °C, or a bleed reference that is limited by
 a copy of the tail current.
+
+States 7 and 15 at the edge of their bins
+-----------------------------------------
+
+With the bleed in the chain, the ``function`` testbench at typical counted 14
+states: states 7 and 15 landed at −11.8° and −11.4°, against ±11.25°. The
+bleed moves the gain law, and the settled S-parameters already put state 7 at
+−9.0° from state 0 (phase error 5.36° rms at typical, 5.29° with the bleed as
+first drawn, 3.61° before the bleed). The transient adds 2.3 to 2.8°, of which
+about 0.4° comes from the wider bleed switches on the magnitude pins. This is
+still open and waits for the gain law to be retuned with the bleed.

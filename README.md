@@ -229,6 +229,7 @@ These make targets run outside CI, and their results are recorded in `doc/`:
 | `make noise_contrib CORNER=slow_hot` | noise of each group of devices in the 0° state at one corner, and the noise figure without each group | `doc/noise.rst` |
 | `make route_inductance` | the schematic chain at typical with the core's route lengths at 1 pH/µm in series | `doc/layout.rst` |
 | `make crossings` | `sparam`, `quadrature`, `vga_law` and `function` at the crossing corners | `doc/crossings.rst` |
+| `make bleed CORNER=slow_cold` | the bleed array from power-on, through the code steps, and its headroom and ratio k at one corner | `doc/bleed.rst` |
 | `make table-map` | the model's code table at 60 GHz, then its rms phase and gain error from 57 to 64 GHz at −20, 25 and 85 °C, with the model fitted at each temperature | `doc/datasheet.rst` |
 | `make plots` | the datasheet's curves from the last sign-off run and the table map | `doc/*.png` |
 | `make area` | the area of the whole IP, from the drawn core's area and the other blocks' netlists | `doc/datasheet.rst` |
@@ -271,15 +272,15 @@ sim`'s status, which is 1 while a row misses at typical (today
 
 | Path | Contents |
 |---|---|
-| `cells/` | Leaf schematics (xschem): `balun`, `hybrid`, `interpolator`, `predistortion`, `dac`, `bias`, and the inductor symbol |
+| `cells/` | Leaf schematics (xschem): `balun`, `hybrid`, `interpolator`, `predistortion`, `dac`, `bias`, `bleed`, and the inductor symbol |
 | `layout/` | Magic script that draws the interpolator core |
 | `model/` | Verilog-A model of the whole phase shifter |
 | `spice/` | Top level `rubiqa` with estimated wire loads, the inductor model (Q = 13 at 60 GHz) and the wire-load switch for the schematic or extracted core |
 | `benches/` | ngspice testbenches, their shared fixture, and the configurations of the runs outside sign-off (crossing corners, core as a schematic) |
-| `scripts/` | Figures from the testbench data, the code-pin drivers, the operating-point seed, the state table, the noise contributions, the route inductance, the layout picture, the datasheet plots, the area estimate, the model fit and the model's constellation |
+| `scripts/` | Figures from the testbench data, the code-pin drivers, the operating-point seed, the state table, the noise contributions, the route inductance, the layout picture, the datasheet plots, the area estimate, the model fit, the model's constellation and the bleed checks |
 | `table/` | Code-table search, its map over frequency and temperature, and the Touchstone writer |
 | `signoff/` | Sign-off configurations (`rubiqa`, `interpolator`), the locked limits and the pending list |
-| `doc/` | Datasheet and its curves, design review, design failures, layout, noise and crossing runs |
+| `doc/` | Datasheet and its curves, design review, design failures, layout, noise and crossing runs, bleed array |
 | `tests/` | Tests of the measurement code and the code table, with their cases, and the planted layout fault |
 
 ## Testbenches
@@ -311,3 +312,5 @@ from a 100 µA bench source. The figures follow these definitions.
 - Quadrature: S21 of state 4 (Q alone at full scale) over S21 of state 0 (I
   alone), from 57 to 64 GHz. The quadrature error is its phase less 90° and
   the amplitude error its magnitude in dB, each the worst over the band.
+- Output common mode: (v(out_p) + v(out_n))/2 at the operating point of each
+  of the 16 states. The figure is its range over the states.
