@@ -163,6 +163,13 @@ Code steps. The worst over the 15 steps and the four nodes:
      - 309 ps rising, 285 ps falling
      - 163 ps
      - 92 ps
+   * - slow_hot
+     - 30 mV
+     - 0.26 ns
+     - 1.22 %
+     - 332 ps rising, 324 ps falling
+     - 184 ps
+     - 99 ps
 
 The largest kicks come with the steps out of the axis states (into states 1,
 5, 9 and 13), where one VGA goes from code 0 to code 3 and the other from code
