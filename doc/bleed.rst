@@ -5,7 +5,8 @@ Each VGA's quad has a code-following bleed: ``cells/bleed.sch`` feeds
 k·(7 − m)/7 of the input transistor's current into each of the quad's two
 common-emitter nodes, through the 150 Ω rsil resistors drawn in the core
 (``RBIP``, ``RBIN``, ``RBQP``, ``RBQN``). A bleed unit is a 1.5 µm by 0.5 µm
-PMOS source at 50 µA, and bits 0, 1 and 2 have 7, 14 and 28 units a node. Each
+PMOS source at 50 µA, and bits 0, 1 and 2 have 7, 17 and 25 units a node
+(7, 14 and 28 when the tables below were run). Each
 weight's switch sits below its source and takes the magnitude pin on its gate,
 so a low pin turns the weight on. The load carries 12 mA less the total
 bleed, so the output common mode moves with the state.
@@ -55,7 +56,7 @@ The followers take a code step's gate kick, which MBD alone restored with a
 bleed ratio k moved from 0.742 to 0.785 at typical, which is the intended 50 µA
 a unit.
 
-The switches are 2 µm a unit (56, 28 and 14 µm for bits 2, 1 and 0) at the
+The switches are 2 µm a unit (50, 34 and 14 µm for bits 2, 1 and 0) at the
 0.4 µm minimum length of the 3.3 V PMOS. Narrower switches leave the sources in
 triode at slow_hot (``doc/failures.rst``).
 

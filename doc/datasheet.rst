@@ -177,7 +177,7 @@ Performance
 -----------
 
 Every figure below comes from one sign-off run, ``signoff run
-signoff/rubiqa.toml -j 8``, at the five corners of the specification. The
+signoff/rubiqa.toml -j 7``, at the five corners of the specification. The
 interpolator core is simulated from its extracted layout (capacitance only),
 and the balun, hybrid, predistortion cells, DACs and bias from their
 schematics with estimated wire loads. The column "Kind" says so: "extracted"
@@ -197,53 +197,53 @@ HBT corners at 3.135 V, and fast is ff with the fast ones at 3.465 V; cold is
      - fast_hot
      - Kind, testbench
    * - RMS phase error, 57 to 64 GHz (at most 7°)
-     - 3.61°
-     - 3.63°
-     - 4.15°
-     - 3.80°
-     - 3.59°
+     - 4.26°
+     - 4.38°
+     - 4.00°
+     - 4.41°
+     - 3.87°
      - extracted, ``sparam``
    * - Same, worst of 20 mismatch samples (at most 7°)
-     - 6.04°
-     - 6.51°
-     - 6.48°
-     - 5.59°
-     - 5.47°
+     - 5.75°
+     - 5.93°
+     - 5.65°
+     - 5.26°
+     - 4.90°
      - extracted, ``sparam``
    * - RMS gain error at 60 GHz (at most 1.0 dB)
-     - 0.42 dB
-     - 0.57 dB
-     - 0.52 dB
-     - 0.40 dB
-     - 0.35 dB
+     - 0.30 dB
+     - 0.31 dB
+     - 0.31 dB
+     - 0.45 dB
+     - 0.45 dB
      - extracted, ``sparam``
    * - Mean gain at 60 GHz (at least −10 dB)
-     - −6.01 dB
-     - −6.76 dB
-     - −9.94 dB
-     - −2.78 dB
-     - −5.75 dB
+     - −5.64 dB
+     - −6.64 dB
+     - −9.39 dB
+     - −2.48 dB
+     - −5.16 dB
      - extracted, ``sparam``
    * - S11, 57 to 64 GHz (at most −9 dB)
-     - −18.3 dB
-     - −17.7 dB
-     - −18.3 dB
-     - −14.4 dB
-     - −14.4 dB
+     - −19.6 dB
+     - −18.1 dB
+     - −18.5 dB
+     - −13.7 dB
+     - −14.2 dB
      - extracted, ``sparam``
    * - Noise figure at 60 GHz, worst state (at most 16 dB)
-     - 15.75 dB
-     - **16.29 dB**
-     - **19.09 dB**
-     - 12.80 dB
-     - 15.55 dB
+     - 14.47 dB
+     - 15.03 dB
+     - **17.81 dB**
+     - 11.83 dB
+     - 14.61 dB
      - extracted, ``noise``
    * - Stability factor µ, 1 to 150 GHz (at least 1)
-     - 1.10
-     - 1.10
-     - 1.10
-     - 1.11
-     - 1.09
+     - 1.095
+     - 1.101
+     - 1.093
+     - 1.113
+     - 1.090
      - extracted, ``stability``
    * - States in their bins with live code switching (16)
      - 16
@@ -253,39 +253,46 @@ HBT corners at 3.135 V, and fast is ff with the fast ones at 3.465 V; cold is
      - 16
      - extracted, ``function``
    * - Highest HBT collector-emitter voltage (at most 1.5 V)
-     - 1.03 V
-     - 1.16 V
-     - 0.86 V
-     - 1.23 V
+     - 1.20 V
+     - 1.32 V
+     - 1.04 V
+     - 1.38 V
      - 1.21 V
      - extracted, ``function``
+   * - Output common mode, spread over the 16 states (project, at most 0.15 V)
+     - 0.081 V
+     - 0.077 V
+     - 0.093 V
+     - 0.066 V
+     - 0.082 V
+     - extracted, ``common_mode``
    * - Gain law error of one VGA (project, at most 0.25 LSB)
-     - 0.15 LSB
-     - 0.24 LSB
-     - 0.21 LSB
+     - 0.16 LSB
+     - 0.23 LSB
      - 0.17 LSB
-     - 0.09 LSB
+     - 0.18 LSB
+     - 0.06 LSB
      - extracted, ``vga_law``
    * - Quadrature error at the output (project, at most 3°)
-     - 1.55°
-     - **4.03°**
-     - **4.39°**
-     - **6.83°**
-     - **5.28°**
+     - **3.05°**
+     - 1.88°
+     - 2.55°
+     - **4.51°**
+     - **3.84°**
      - extracted, ``quadrature``
    * - I/Q amplitude error at the output (project, at most 0.5 dB)
-     - **1.04 dB**
-     - **1.17 dB**
-     - **1.05 dB**
-     - **0.84 dB**
-     - **0.84 dB**
+     - **0.72 dB**
+     - **0.60 dB**
+     - **0.57 dB**
+     - **0.61 dB**
+     - **0.66 dB**
      - extracted, ``quadrature``
    * - Model's own rms phase error at 60 GHz (project, at most 7°)
-     - 3.24°
-     - 3.44°
-     - 3.94°
-     - 3.39°
-     - 3.34°
+     - 3.72°
+     - 3.97°
+     - 3.73°
+     - 3.85°
+     - 3.45°
      - model, ``model``
 
 The figures specified at typical alone:
@@ -299,36 +306,48 @@ The figures specified at typical alone:
      - Kind, testbench
    * - Supply power
      - at most 55 mW
-     - 53.6 mW
+     - 54.5 mW
      - extracted, ``power``
    * - Input P1dB, 0° state
      - at least −15 dBm
-     - −5.45 dBm
+     - −6.55 dBm
      - extracted, ``p1db``
    * - Noise figure, stretch
      - at most 13 dB
-     - **15.75 dB**
+     - **14.47 dB**
      - extracted, ``noise``
    * - Phase drift from 25 to 85 °C, stretch
      - at most 7°
-     - 0.55°
+     - 0.74°
      - extracted, ``drift``
    * - Model against transistors, 16 state phases at 60 GHz
      - at most 3° rms
-     - 0.26°
+     - 0.40°
      - model and extracted, ``model``
    * - Gain left at code 0, worst of 20 mismatch samples (project)
      - at most 0.37 LSB
-     - **0.42 LSB**
+     - 0.30 LSB
      - extracted, ``vga_law``
    * - Quadrature error, worst of 20 mismatch samples (project)
      - at most 9°
-     - 7.58°
+     - 7.32°
      - extracted, ``quadrature``
 
-Figures in bold miss their limit. The noise figure at the slow corners, the
-quadrature error and amplitude, the stretch noise figure and the zero error of
-one mismatch sample are open, each with its reason in ``signoff/pending``. The
+Power-on, from the supply and reference ramped from 0 in 1 ns with the codes
+held at state 0 (``make bias``, ``power_on``, core as a schematic, with the
+bleed): the output common mode is within 10 mV of its settled value after
+8.6 ns at typical, 8.2 ns at slow_cold, 7.9 ns at fast_cold and 9.2 ns at
+fast_hot. At slow_hot that testbench stops at the end of the supply ramp
+(timestep too small in the bias cell), so it gives no figure there; the
+``function`` testbench, which starts its codes 10 ns after the same ramp,
+counts all 16 states at every corner. The bleed itself is within 1 % of its
+value after 8.9 ns at typical and 10.4 ns at slow_cold, and never exceeds 0.77
+of its input transistor's current on the way (``make bleed``,
+``doc/bleed.rst``).
+
+Figures in bold miss their limit. The noise figure at slow_hot, the
+quadrature error and amplitude and the stretch noise figure are open, each
+with its reason in ``signoff/pending``. The
 16-state phase and gain at typical:
 
 .. image:: states.png
@@ -343,8 +362,9 @@ the 16 states:
 .. image:: input_match.png
    :width: 480
 
-The noise figure of each state. The axis states are the worst, because the
-idle VGA's quad adds its noise with no signal:
+The noise figure of each state. The axis states are the best, because the
+bled quad of the idle VGA adds little noise, and the states with a code of 3
+or 6 are the worst:
 
 .. image:: noise.png
    :width: 480
@@ -359,9 +379,9 @@ amplitude and phase imbalance, a delay and a pole in each path, each path's
 gain as tanh of the predistorted control of its code magnitude, and the
 output source. The ``model`` testbench fits it at each corner from the
 transistors (extracted core) and compares the two. At typical the 16 state
-phases agree within 0.26° rms at 60 GHz, 1.06° at 57 GHz and 0.92° at 64 GHz
-(limit 3° at 60 GHz), and the model's own rms phase error is 3.24° against the
-transistors' 3.37° at 60 GHz (model testbench, same sign-off run). The model
+phases agree within 0.40° rms at 60 GHz, 0.96° at 57 GHz and 0.97° at 64 GHz
+(limit 3° at 60 GHz), and the model's own rms phase error is 3.72° against the
+transistors' 3.72° at 60 GHz (model testbench, same sign-off run). The model
 has no temperature law, so a card describes the corner that it was fitted at.
 
 .. image:: constellation.png

@@ -6,7 +6,8 @@ through it by hand. The table keeps every finding with the fix that the design
 took and the testbench or run that covers it. Figures are from the schematic at
 the typical corner unless a corner is named, and come from the runs named in the
 last column (``signoff sim signoff/rubiqa.toml BENCH --corner CORNER`` for a
-testbench). A later review of the plan added case 14.
+testbench). A later review of the plan added case 14, and two later sections
+keep the reviews of the two bleeds.
 
 .. list-table::
    :header-rows: 1
@@ -340,6 +341,108 @@ slow_hot and gave back 0.15 dB of noise figure.
      - low
      - At least 2 µm wide.
      - Not adopted.
+
+
+Review of the code-following bleed
+----------------------------------
+
+Before it was built, the code-following bleed was reviewed by one reviewer who
+had only the specification, the architecture and a sketch of the change:
+binary-weighted sg13_hv PMOS units on one gate bias, each in series with a
+PMOS switch on its magnitude pin, a 200 Ω isolating resistor into each
+common-emitter node, k = 0.8 and full scale 7/8. The reviewer ran small decks
+of kit devices (the bleed array, and a half-cell of one quad pair with its
+diode banks and input transistor) at the five corners and stopped at five
+findings, F1 to F5. The findings E1 to E4 and E7 come from the review of the
+drawn design. The runs named in the last column are ``signoff sim
+signoff/rubiqa.toml BENCH --corner CORNER`` on the extracted core unless
+stated; ``make bleed CORNER=NAME`` and ``make bias`` are the recorded checks of
+``doc/bleed.rst`` and ``doc/bias.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage and status
+   * - F1
+     - With L = 1 µm units the bleed gate carries about 13 pF, and a 0.1 mA
+       diode slews it so slowly that the bleed is 2 µA of 2.4 mA at 10 ns
+       and settles after 170 ns. Code steps kick the gate by up to 21 mV.
+     - high
+     - Units of 1.5 µm by 0.5 µm at 50 µA (0.67 pF on the gate), and the gate
+       driven by a follower pair in a loop with 60 µA standing, its reference
+       delayed by 0.8 ns so that the bleed comes up after the tails.
+     - ``make bleed``: the bleed is within 1 % at 8.9 ns at typical and a
+       kick recovers in a few hundred picoseconds. At slow_cold the bleed
+       passed the input transistor's current between about 6 and 7.5 ns,
+       while the tails stalled during their warm-up; the tail followers of
+       ``doc/bias.rst`` were merged after that run, and ``function`` at every
+       corner judges the states. ⟨F1⟩
+   * - F2
+     - The isolating resistor is a shunt from the common-emitter node to the
+       array's capacitance, which costs 0.6 to 0.8 dB of gain in the
+       half-cell, and a larger resistor is bounded by headroom.
+     - medium
+     - 150 Ω, with the gain taken back by the full scale (fixed DAC units of
+       12.5 µA, 28/29) and a shorter series match (145 and 146 pH).
+     - ``sparam`` gain_mean at slow_hot: −10.16 dB with the first cut,
+       ⟨F2⟩ with the retune.
+   * - F3
+     - At code 0 the bled quad loses most of its degeneration, so the zero
+       error from area mismatch grows by 1.3 to 1.4 times.
+     - medium
+     - Checked by the mismatch rows before more diode units were added.
+     - ``vga_zero_mismatch`` and ``phase_error_mismatch`` (20 samples).
+       ⟨F3⟩
+   * - F4
+     - Each magnitude pin drives the bleed switches besides the DAC
+       switches, and the pin edge through the bench's 1 kΩ is slow.
+     - low
+     - Switches sized for 90 mV of source headroom at slow_hot, which makes
+       the mag2 edge 0.34 ns (10 to 90 %).
+     - ``make bleed`` (bleed_steps) and ``function`` at every corner.
+   * - F5
+     - The sketch gave the DAC currents as 50 + 100m µA, not 400 ± 50m µA.
+     - low
+     - The sketch was wrong, not the DAC. The legs were swept in the chain
+       with the DAC cell itself.
+     - ``vga_law`` at every corner.
+   * - E1
+     - The DAC's off units are not spare current.
+     - high
+     - The bleed is its own array, biased from vbn through its own
+       reference (150 µA, 0.5 mW).
+     - ``power`` ⟨E1⟩, ``vga_law``, ``function``.
+   * - E2
+     - The bled quad's zero error grows.
+     - high
+     - As F3.
+     - As F3.
+   * - E3
+     - The VGA input impedance moves with the quad's current.
+     - high
+     - Measured, then the law, the hybrid's isolated-port loads (24 Ω) and
+       its series match were retuned in the chain.
+     - Input impedance at 60 GHz on the block with the extracted core
+       (differential, first cut, typical): 25.5 − j100.3 Ω at code 0,
+       19.8 − j100.4 at code 3, 18.8 − j100.7 at code 5, 18.7 − j100.7 at
+       code 6, 18.6 − j100.8 at code 7. ``sparam`` judges the phase.
+   * - E4
+     - The bleed alone does not close the noise budget.
+     - high
+     - Three attempts recorded in ``doc/noise.rst``.
+     - ``noise`` at every corner; ``noise_figure`` stays open.
+   * - E7
+     - The output common mode moves with the state.
+     - medium
+     - Bounded by the project row ``output_common_mode_range`` (at most
+       0.15 V over the 16 states, every corner).
+     - ``common_mode`` at every corner, and ``hbt_vce`` in ``function``.
+       ⟨E7⟩
 
 
 Early interpolator runs

@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -69,7 +68,8 @@ def find_devices(text):
             if collector == f"c{node[0]}_{node[1]}" and base == f"{node[0]}_{node[1]}":
                 inputs[node].append(vector)
         for path in PATHS:
-            if base == f"tail_{path}" and collector != base:
+            # Tail units take their bases from the follower (tail_base_*), or from the reference itself
+            if base in (f"tail_{path}", f"tail_base_{path}") and collector not in (f"tail_{path}", base):
                 tails[path].append(vector)
 
     switches, sources = {}, {}
@@ -187,22 +187,10 @@ def headroom_deck(root, header, cells, devices):
 
 def simulate(folder, name, text, root, expected):
     """Run one deck with ngspice in the folder; fail if it errs or leaves an expected file out."""
-    path = Path(folder) / name
-    path.write_text(text)
-    for output in expected:
-        (Path(folder) / output).unlink(missing_ok=True)
-    start = time.monotonic()
-    run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                         env={**os.environ, "ROOT": str(root)}, timeout=3600)
-    log = run.stdout + run.stderr
-    path.with_suffix(".log").write_text(log)
-    missing = [output for output in expected if not (Path(folder) / output).is_file()]
-    failed = [line for line in log.splitlines()
-              if "error" in line.lower() and "no error" not in line.lower() or "solution failed" in line.lower()]
-    if run.returncode != 0 or missing or failed:
-        reason = f"exit {run.returncode}" if run.returncode else (f"no {missing[0]}" if missing else failed[0])
-        raise CheckError(f"{name} failed ({reason}), see {path.with_suffix('.log')}")
-    print(f"bleed: {name} took {time.monotonic() - start:.1f} s")
+    reason, seconds = netlist.run_deck(folder, name, text, root, expected, timeout=3600)
+    if reason:
+        raise CheckError(reason)
+    print(f"bleed: {name} took {seconds:.1f} s")
 
 
 def read_printed(path):

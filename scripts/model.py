@@ -172,22 +172,10 @@ def model_decks(root, header, osdi, card):
 
 def simulate(folder, name, text, root, expected):
     """Run one deck with ngspice in the folder; fail if it errs or leaves any expected file out."""
-    path = Path(folder) / name
-    path.write_text(text)
-    for output in expected:
-        (Path(folder) / output).unlink(missing_ok=True)
-    start = time.monotonic()
-    run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                         env={**os.environ, "ROOT": str(root)}, timeout=1800)
-    log = run.stdout + run.stderr
-    path.with_suffix(".log").write_text(log)
-    missing = [output for output in expected if not (Path(folder) / output).is_file()]
-    failed = [line for line in log.splitlines()
-              if "error" in line.lower() and "no error" not in line.lower() or "solution failed" in line.lower()]
-    if run.returncode != 0 or missing or failed:
-        reason = f"exit {run.returncode}" if run.returncode else (f"no {missing[0]}" if missing else failed[0])
-        raise RunError(f"{name} failed ({reason}), see {path.with_suffix('.log')}")
-    print(f"model: {name} took {time.monotonic() - start:.1f} s")
+    reason, seconds = netlist.run_deck(folder, name, text, root, expected, timeout=1800)
+    if reason:
+        raise RunError(reason)
+    print(f"model: {name} took {seconds:.1f} s")
 
 
 def read_states(folder, prefix):

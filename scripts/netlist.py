@@ -1,6 +1,10 @@
 """HBT terminals of a flattened SPICE deck, and their operating points."""
 
+import os
 import re
+import subprocess
+import time
+from pathlib import Path
 
 HBT_PREFIX = "npn13g2"
 
@@ -171,3 +175,24 @@ def collector_emitter_volts(terminals, voltages):
         return voltages[node]
 
     return {name: voltage(collector) - voltage(emitter) for name, collector, emitter in terminals}
+
+
+def run_deck(folder, name, text, root, expected, timeout):
+    """Run one deck with ngspice in the folder; return the reason it failed (None when it did not) and its time."""
+    path = Path(folder) / name
+    path.write_text(text)
+    for output in expected:
+        (Path(folder) / output).unlink(missing_ok=True)
+    start = time.monotonic()
+    run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                         env={**os.environ, "ROOT": str(root)}, timeout=timeout)
+    log = run.stdout + run.stderr
+    path.with_suffix(".log").write_text(log)
+    missing = [output for output in expected if not (Path(folder) / output).is_file()]
+    failed = [line for line in log.splitlines()
+              if "error" in line.lower() and "no error" not in line.lower() or "solution failed" in line.lower()]
+    reason = None
+    if run.returncode != 0 or missing or failed:
+        reason = f"exit {run.returncode}" if run.returncode else (f"no {missing[0]}" if missing else failed[0])
+        reason = f"{name} failed ({reason}), see {path.with_suffix('.log')}"
+    return reason, time.monotonic() - start

@@ -74,3 +74,13 @@ def test_printed_values_and_a_garbled_file(tmp_path):
     path.write_text("Error: no such vector\n")
     with pytest.raises(bleed.CheckError):
         bleed.read_printed(path)
+
+
+def test_tail_units_on_the_follower_base():
+    print("bleed: tail units whose bases hang on the follower, not on the reference")
+    cells = CELLS.replace("tail_i tail_q bl_ip", "tail_i tail_q tail_base_i tail_base_q bl_ip")
+    cells = cells.replace("x5 ti tail_i s5", "x5 ti tail_base_i s5").replace("x6 tq tail_q s6", "x6 tq tail_base_q s6")
+    cells = cells.replace("x7 tail_i tail_i ri", "x7 tail_i tail_base_i ri")
+    devices = bleed.find_devices(cells)
+    assert devices["tail"]["i"] == ["@q.xdut.xcore.x5.qnpn13g2[ic]"]
+    assert devices["tail"]["q"] == ["@q.xdut.xcore.x6.qnpn13g2[ic]"]

@@ -30,7 +30,7 @@ fifth of it, so its noise falls.
 ## Results
 
 The figures below are from one sign-off run of this design,
-`signoff run signoff/rubiqa.toml -j 8`, with the drawn interpolator extracted
+`signoff run signoff/rubiqa.toml -j 7`, with the drawn interpolator extracted
 (C only) in the chain and the other blocks as schematics, as the architecture
 has it. `signoff` labels such runs "on the schematic", because the other blocks
 are not drawn. Typical is tt, 3.3 V, 25 °C; the worst corner is the worst of
@@ -39,36 +39,37 @@ figure, the 100 mismatch samples of `sparam` included.
 
 | Figure | Limit | Typical | Worst corner | Testbench |
 |---|---|---|---|---|
-| RMS phase error, 57 to 64 GHz | at most 7° | 3.61° | 4.15° (slow_hot) | `sparam` |
-| RMS phase error, worst of 20 mismatch samples | at most 7° | 6.04° | 6.51° (slow_cold) | `sparam` |
-| RMS gain error at 60 GHz | at most 1.0 dB | 0.42 dB | 0.57 dB (slow_cold) | `sparam` |
-| Mean gain at 60 GHz | at least −10 dB | −6.01 dB | −9.94 dB (slow_hot) | `sparam` |
-| S11, 57 to 64 GHz | at most −9 dB | −18.3 dB | −14.4 dB (fast_hot) | `sparam` |
-| Noise figure at 60 GHz, worst state | at most 16 dB | 15.75 dB | 19.09 dB (slow_hot), 16.29 dB (slow_cold), open | `noise` |
-| Noise figure, stretch | at most 13 dB | 15.75 dB, open (stretch, gates nothing) | (typical only) | `noise` |
-| Supply power | at most 55 mW | 53.6 mW | (typical only) | `power` |
-| Input P1dB, 0° state | at least −15 dBm | −5.45 dBm | (typical only) | `p1db` |
-| Highest HBT VCE | at most 1.5 V | 1.03 V | 1.23 V (fast_cold) | `function` |
+| RMS phase error, 57 to 64 GHz | at most 7° | 4.26° | 4.41° (fast_cold) | `sparam` |
+| RMS phase error, worst of 20 mismatch samples | at most 7° | 5.75° | 5.93° (slow_cold) | `sparam` |
+| RMS gain error at 60 GHz | at most 1.0 dB | 0.30 dB | 0.46 dB (fast_cold) | `sparam` |
+| Mean gain at 60 GHz | at least −10 dB | −5.64 dB | −9.39 dB (slow_hot) | `sparam` |
+| S11, 57 to 64 GHz | at most −9 dB | −19.6 dB | −13.7 dB (fast_cold) | `sparam` |
+| Noise figure at 60 GHz, worst state | at most 16 dB | 14.47 dB | 17.81 dB (slow_hot), open; 15.03 dB (slow_cold) | `noise` |
+| Noise figure, stretch | at most 13 dB | 14.47 dB, open (stretch, gates nothing) | (typical only) | `noise` |
+| Supply power | at most 55 mW | 54.5 mW | (typical only) | `power` |
+| Input P1dB, 0° state | at least −15 dBm | −6.55 dBm | (typical only) | `p1db` |
+| Highest HBT VCE | at most 1.5 V | 1.20 V | 1.38 V (fast_cold) | `function` |
 | States in their bins, live code switching | 16 | 16 | 16 at every corner | `function` |
 | Stability factor µ, 1 to 150 GHz | at least 1 | 1.10 | 1.09 (fast_hot) | `stability` |
-| Phase drift, 25 to 85 °C (stretch) | at most 7° | 0.55° | (typical only) | `drift` |
-| Model against transistors, 16 state phases at 60 GHz | at most 3° rms | 0.26° | (typical only) | `model` |
-| Model's own rms phase error at 60 GHz | at most 7° | 3.24° | 3.94° (slow_hot) | `model` (model) |
-| Gain law error of one VGA | at most 0.25 LSB | 0.15 LSB | 0.24 LSB (slow_cold) | `vga_law` |
-| Gain left at code 0, worst of 20 mismatch samples | at most 0.37 LSB | 0.42 LSB (sample 2), open | (typical only) | `vga_law` |
-| Quadrature error at the output | at most 3° | 1.55° | 6.83° (fast_cold), open | `quadrature` |
-| I/Q amplitude error at the output | at most 0.5 dB | 1.04 dB, open | 1.17 dB (slow_cold), open | `quadrature` |
-| Quadrature error, worst of 20 mismatch samples | at most 9° | 7.58° | (typical only) | `quadrature` |
+| Phase drift, 25 to 85 °C (stretch) | at most 7° | 0.74° | (typical only) | `drift` |
+| Model against transistors, 16 state phases at 60 GHz | at most 3° rms | 0.40° | (typical only) | `model` |
+| Model's own rms phase error at 60 GHz | at most 7° | 3.72° | 3.97° (slow_cold) | `model` (model) |
+| Gain law error of one VGA | at most 0.25 LSB | 0.16 LSB | 0.23 LSB (slow_cold) | `vga_law` |
+| Gain left at code 0, worst of 20 mismatch samples | at most 0.37 LSB | 0.30 LSB | (typical only) | `vga_law` |
+| Quadrature error at the output | at most 3° | 3.05°, open | 4.51° (fast_cold), open | `quadrature` |
+| I/Q amplitude error at the output | at most 0.5 dB | 0.72 dB, open | 0.72 dB (typical), open | `quadrature` |
+| Quadrature error, worst of 20 mismatch samples | at most 9° | 7.32° | (typical only) | `quadrature` |
+| Output common mode, spread over the 16 states | at most 0.15 V | 0.081 V | 0.093 V (slow_hot) | `common_mode` |
 
 The planted circuit faults are caught in the same run: four of the eight
 diode units in one bank of the Q predistortion cell raise the phase error to
-16.0 to 16.9° and the model's own phase error to 13.0 to 15.7°, and the I DAC's
-mag1 bit wired to split equally raises the rms gain error to 1.45 to 1.65 dB
+11.8 to 14.7° and the model's own phase error to 8.3 to 14.9°, and the I DAC's
+mag1 bit wired to split equally raises the rms gain error to 1.49 to 1.59 dB
 (`doc/design_review.rst`, case 10).
 
 The drawn core alone (`signoff run signoff/interpolator.toml`): zero DRC
 errors, LVS match, area 58957 µm², and its phase error with the extracted core
-4.15° at worst (slow_hot), 3.61° at typical. The planted layout fault (one
+as in the table above. The planted layout fault (one
 quad collector on the other output) is refused by LVS.
 
 The 16 nominal states at 60 GHz, extracted core, typical, from the same
@@ -77,22 +78,22 @@ or `make states` after `make sim`; the phase error has the mean error removed):
 
 | State | Phase (deg) | Code I | Code Q | Gain (dB) | Phase error (deg) |
 |---:|---:|---:|---:|---:|---:|
-| 0 | 0.0 | 7 | 0 | -6.53 | -1.95 |
-| 1 | 22.5 | 6 | 3 | -6.79 | +5.55 |
-| 2 | 45.0 | 5 | 5 | -5.76 | +3.54 |
-| 3 | 67.5 | 3 | 6 | -5.87 | -0.62 |
-| 4 | 90.0 | 0 | 7 | -5.64 | -0.40 |
-| 5 | 112.5 | -3 | 6 | -5.97 | +2.01 |
-| 6 | 135.0 | -5 | 5 | -5.43 | -2.00 |
-| 7 | 157.5 | -6 | 3 | -6.14 | -5.81 |
-| 8 | 180.0 | -7 | 0 | -6.51 | -2.02 |
-| 9 | 202.5 | -6 | -3 | -6.77 | +5.57 |
-| 10 | 225.0 | -5 | -5 | -5.73 | +3.52 |
-| 11 | 247.5 | -3 | -6 | -5.85 | -0.68 |
-| 12 | 270.0 | 0 | -7 | -5.63 | -0.38 |
-| 13 | 292.5 | 3 | -6 | -5.96 | +1.83 |
-| 14 | 315.0 | 5 | -5 | -5.43 | -2.21 |
-| 15 | 337.5 | 6 | -3 | -6.15 | -5.95 |
+| 0 | 0.0 | 7 | 0 | -5.62 | +1.34 |
+| 1 | 22.5 | 6 | 3 | -5.80 | +6.55 |
+| 2 | 45.0 | 5 | 5 | -5.28 | +0.71 |
+| 3 | 67.5 | 3 | 6 | -5.78 | -3.93 |
+| 4 | 90.0 | 0 | 7 | -5.23 | +0.37 |
+| 5 | 112.5 | -3 | 6 | -5.71 | +3.32 |
+| 6 | 135.0 | -5 | 5 | -5.49 | -2.37 |
+| 7 | 157.5 | -6 | 3 | -6.22 | -5.70 |
+| 8 | 180.0 | -7 | 0 | -5.61 | +1.33 |
+| 9 | 202.5 | -6 | -3 | -5.78 | +6.56 |
+| 10 | 225.0 | -5 | -5 | -5.26 | +0.69 |
+| 11 | 247.5 | -3 | -6 | -5.76 | -3.98 |
+| 12 | 270.0 | 0 | -7 | -5.23 | +0.35 |
+| 13 | 292.5 | 3 | -6 | -5.70 | +3.17 |
+| 14 | 315.0 | 5 | -5 | -5.49 | -2.54 |
+| 15 | 337.5 | 6 | -3 | -6.23 | -5.84 |
 
 The datasheet is `doc/datasheet.rst`. Every open item, with its figure and
 reason, is in `signoff/pending`.
@@ -140,22 +141,21 @@ Results from the sign-off run, `signoff run signoff/rubiqa.toml -j 8`
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Phase agreement at 60 GHz (`phase_agreement_deg`) | at most 3° at typical | 0.26° | 0.24° | 0.23° | 0.29° | 0.19° |
-| Phase agreement at 57 GHz | | 1.06° | 1.50° | 1.29° | 0.36° | 0.29° |
-| Phase agreement at 64 GHz | | 0.92° | 1.24° | 1.05° | 0.35° | 0.27° |
-| Model's own rms phase error at 60 GHz | at most 7° | 3.24° | 3.44° | 3.94° | 3.39° | 3.34° |
-| Transistors' rms phase error at 60 GHz | | 3.37° | 3.63° | 4.15° | 3.37° | 3.37° |
-| Mean gain at 60 GHz, model and transistors | | −6.07, −6.01 dB | −6.87, −6.76 dB | −10.04, −9.94 dB | −2.81, −2.78 dB | −5.78, −5.75 dB |
-| Compression at −5 dBm, model and transistors | | 1.12, 1.14 dB | 0.95, 0.95 dB | 0.55, 0.55 dB | 2.28, 2.29 dB | 1.26, 1.27 dB |
-| Testbench time on one core | | 158 s | 134 s | 97 s | 132 s | 122 s |
+| Phase agreement at 60 GHz (`phase_agreement_deg`) | at most 3° at typical | 0.40° | 0.46° | 0.52° | 0.79° | 0.67° |
+| Phase agreement at 57 GHz | | 0.96° | 1.18° | 1.25° | 1.73° | 1.18° |
+| Phase agreement at 64 GHz | | 0.97° | 1.18° | 1.08° | 0.61° | 0.48° |
+| Model's own rms phase error at 60 GHz | at most 7° | 3.72° | 3.97° | 3.73° | 3.85° | 3.45° |
+| Transistors' rms phase error at 60 GHz | | 3.72° | 4.05° | 3.73° | 4.05° | 3.62° |
+| Mean gain at 60 GHz, model and transistors | | −5.54, −5.64 dB | −6.55, −6.64 dB | −9.26, −9.39 dB | −2.40, −2.48 dB | −5.07, −5.16 dB |
+| Compression at −5 dBm, model and transistors | | 1.55, 1.56 dB | 1.37, 1.38 dB | 0.60, 0.63 dB | 3.22, 3.24 dB | 1.67, 1.67 dB |
 
 The noise figure of state 0 is reproduced exactly, since the input noise is
 fitted to it. The model matches the ratio of the two paths best at 60 GHz,
 where the fit weights it most. Over the band the chain's quadrature and
-amplitude ratio bend (at typical the Q path leads by 89.9°, 91.6° and 89.7° at
-57, 60 and 64 GHz), which one delay and one pole a path follow only on
-average. The agreement at the band edges is therefore up to 1.5°, against
-0.3° at 60 GHz.
+amplitude ratio bend (at typical the Q path is 0.97° from 90° at 60 GHz and
+up to 3.05° from it over the band, `quadrature`), which one delay and one pole
+a path follow only on average. The agreement at the band edges is therefore up
+to 1.7°, against 0.4 to 0.8° at 60 GHz.
 
 Run the compiled model over all 256 codes at one frequency (the columns are
 `code_i,code_q,s21_real,s21_imag,i_sign,q_sign`, and +0 and −0 are both code
@@ -269,7 +269,7 @@ sim`'s status, which is 1 while a row misses at typical (today
 | Port | Direction | Level | Description |
 |---|---|---|---|
 | `rf_in` | input | 50 Ω, AC coupled | RF input |
-| `out_p`, `out_n` | output | DC coupled, about vcc − 0.6 V | Output into the next stage's 100 Ω differential input |
+| `out_p`, `out_n` | output | DC coupled, 0.26 to 0.65 V below vcc over the states and corners (`common_mode`) | Output into the next stage's 100 Ω differential input |
 | `vcc`, `gnd` | supply | 3.3 V ± 5 % | Supply and ground (also substrate) |
 | `iref` | input | 100 µA into the pin, pin near 0.9 V | Bias reference current |
 | `i_sign`, `i_mag2`, `i_mag1`, `i_mag0` | input | 0 or vcc | I code, sign and magnitude (`i_mag2` is the MSB, sign high is negative) |
