@@ -394,7 +394,7 @@ The nominal codes are not the best that the 256 codes allow. ``make table``
 characterises the typical model card over all 256 pin settings at 60 GHz and
 picks the 16 codes with the least rms phase error among the tables whose rms
 gain error is at most 1.0 dB. From the card of the sign-off run it gives
-0.87° and 0.99 dB, against 3.24° and 0.40 dB for the nominal codes (model):
+0.76° and 0.97 dB, against 3.72° and 0.27 dB for the nominal codes (model):
 
 .. list-table:: Code table, 60 GHz, typical (model)
    :header-rows: 1
@@ -406,17 +406,17 @@ gain error is at most 1.0 dB. From the card of the sign-off run it gives
      - I
      - Q
    * - 0
-     - 7
-     - 1
+     - 5
+     - 0
      - 8
-     - −7
-     - −1
+     - −5
+     - 0
    * - 1
      - 6
-     - 3
+     - 2
      - 9
      - −6
-     - −3
+     - −2
    * - 2
      - 4
      - 4
@@ -430,30 +430,32 @@ gain error is at most 1.0 dB. From the card of the sign-off run it gives
      - −2
      - −5
    * - 4
-     - −1
-     - 7
+     - 0
+     - 5
      - 12
-     - 1
-     - −7
+     - 0
+     - −5
    * - 5
-     - −4
-     - 7
+     - −2
+     - 5
      - 13
-     - 4
-     - −7
+     - 2
+     - −5
    * - 6
      - −5
-     - 4
+     - 5
      - 14
      - 5
-     - −4
+     - −5
    * - 7
-     - −7
+     - −5
      - 2
      - 15
-     - 7
+     - 5
      - −2
 
+The map below was made with the table and cards of the design before the
+bleed, and ``make table-map`` was not rerun with the bleed.
 ``make table-map`` fits the model at −20 and 85 °C as well (typical process
 and supply, ``signoff sim signoff/rubiqa.toml model --corner typical --at
 temp=-20,85``) and evaluates that one table from 57 to 64 GHz at the three
