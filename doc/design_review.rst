@@ -381,7 +381,10 @@ stated; ``make bleed CORNER=NAME`` and ``make bias`` are the recorded checks of
        passed the input transistor's current between about 6 and 7.5 ns,
        while the tails stalled during their warm-up; the tail followers of
        ``doc/bias.rst`` were merged after that run, and ``function`` at every
-       corner judges the states. ⟨F1⟩
+       corner judges the states. With the followers, ``make bleed
+       CORNER=slow_cold`` shows the bleed at most 0.76 of the input
+       transistor's current on the way up and within 1 % at 10.4 ns;
+       ``function`` counts 16 states at every corner (sign-off run).
    * - F2
      - The isolating resistor is a shunt from the common-emitter node to the
        array's capacitance, which costs 0.6 to 0.8 dB of gain in the
@@ -390,14 +393,16 @@ stated; ``make bleed CORNER=NAME`` and ``make bias`` are the recorded checks of
      - 150 Ω, with the gain taken back by the full scale (fixed DAC units of
        12.5 µA, 28/29) and a shorter series match (145 and 146 pH).
      - ``sparam`` gain_mean at slow_hot: −10.16 dB with the first cut,
-       ⟨F2⟩ with the retune.
+       −9.39 dB with the retune (sign-off run).
    * - F3
      - At code 0 the bled quad loses most of its degeneration, so the zero
        error from area mismatch grows by 1.3 to 1.4 times.
      - medium
      - Checked by the mismatch rows before more diode units were added.
-     - ``vga_zero_mismatch`` and ``phase_error_mismatch`` (20 samples).
-       ⟨F3⟩
+     - ``vga_zero_mismatch`` (20 samples at typical): 0.30 LSB, met, so
+       the banks stay at 8 units. ``phase_error_mismatch`` (20 samples at
+       every corner): 5.93° at worst (slow_cold), against 6.51° before the
+       bleed.
    * - F4
      - Each magnitude pin drives the bleed switches besides the DAC
        switches, and the pin edge through the bench's 1 kΩ is slow.
@@ -416,7 +421,8 @@ stated; ``make bleed CORNER=NAME`` and ``make bias`` are the recorded checks of
      - high
      - The bleed is its own array, biased from vbn through its own
        reference (150 µA, 0.5 mW).
-     - ``power`` ⟨E1⟩, ``vga_law``, ``function``.
+     - ``power``: 54.51 mW at typical (55 mW limit); ``vga_law`` at most
+       0.23 LSB (slow_cold); ``function`` 16 states at every corner.
    * - E2
      - The bled quad's zero error grows.
      - high
@@ -435,14 +441,15 @@ stated; ``make bleed CORNER=NAME`` and ``make bias`` are the recorded checks of
      - The bleed alone does not close the noise budget.
      - high
      - Three attempts recorded in ``doc/noise.rst``.
-     - ``noise`` at every corner; ``noise_figure`` stays open.
+     - ``noise`` at every corner: 17.81 dB at slow_hot (19.09 before),
+       15.03 dB at slow_cold, now met; ``noise_figure`` stays open.
    * - E7
      - The output common mode moves with the state.
      - medium
      - Bounded by the project row ``output_common_mode_range`` (at most
        0.15 V over the 16 states, every corner).
-     - ``common_mode`` at every corner, and ``hbt_vce`` in ``function``.
-       ⟨E7⟩
+     - ``common_mode`` at every corner: 0.066 to 0.093 V (slow_hot);
+       ``hbt_vce`` 1.38 V at fast_cold, met.
 
 
 Early interpolator runs
