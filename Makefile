@@ -114,7 +114,7 @@ crossings: netlists benches layout
 
 # Bleed array from power-on, through the code steps, and its headroom at one corner
 # (make bleed CORNER=slow_cold), one check after another
-BLEED_CHECKS := bleed_power_on bleed_steps bleed_headroom
+BLEED_CHECKS := bleed_power_on bleed_steps bleed_headroom input_impedance
 
 bleed: netlists benches
 	for check in $(BLEED_CHECKS); do \

@@ -433,10 +433,14 @@ stated; ``make bleed CORNER=NAME`` and ``make bias`` are the recorded checks of
      - high
      - Measured, then the law, the hybrid's isolated-port loads (24 Ω) and
        its series match were retuned in the chain.
-     - Input impedance at 60 GHz on the block with the extracted core
-       (differential, first cut, typical): 25.5 − j100.3 Ω at code 0,
-       19.8 − j100.4 at code 3, 18.8 − j100.7 at code 5, 18.7 − j100.7 at
-       code 6, 18.6 − j100.8 at code 7. ``sparam`` judges the phase.
+     - Differential input impedance of the I VGA at 60 GHz, block with the
+       extracted core (``make bleed CORNER=NAME``, ``input_impedance``),
+       final design: 27.6 − j99.8 Ω at code 0, 19.9 − j100.2 at code 3,
+       19.7 − j100.2 at code 5, 19.2 − j100.5 at code 6 and 19.3 − j100.6 at
+       code 7 at typical; 27.0 − j99.0, 22.7 − j98.2, 22.7 − j98.2,
+       22.2 − j98.2 and 22.3 − j98.3 Ω at slow_hot. Only code 0 moves by
+       more than 1 Ω, and it carries no signal. ``sparam`` judges the
+       phase.
    * - E4
      - The bleed alone does not close the noise budget.
      - high
