@@ -69,7 +69,7 @@ The checks run outside CI, one corner at a time:
 
    make bleed CORNER=slow_cold
 
-This runs the three command testbenches of ``benches/bleed.toml``
+This runs the testbenches of ``benches/bleed.toml``
 (``scripts/bleed.py``) on the chain with the extracted core. Each finds the
 input transistors, the tail units and the bleed devices in the netlist by their
 nets and writes its decks into its run folder.

@@ -236,7 +236,8 @@ These make targets run outside CI, and their results are recorded in `doc/`:
 | `make noise_contrib CORNER=slow_hot` | noise of each group of devices in the 0° state at one corner, and the noise figure without each group | `doc/noise.rst` |
 | `make route_inductance` | the schematic chain at typical with the core's route lengths at 1 pH/µm in series | `doc/layout.rst` |
 | `make crossings` | `sparam`, `quadrature`, `vga_law` and `function` at the crossing corners | `doc/crossings.rst` |
-| `make bleed CORNER=slow_cold` | the bleed array from power-on, through the code steps, and its headroom and ratio k at one corner | `doc/bleed.rst` |
+| `make bleed CORNER=slow_cold` | the bleed array from power-on, through the code steps, its headroom and ratio k, and the VGA input impedance against code, at one corner | `doc/bleed.rst`, `doc/design_review.rst` |
+| `make bias` | the tail current and the power-on settling of the output common mode, the tails and vbn at the five corners | `doc/bias.rst`, `doc/datasheet.rst` |
 | `make table-map` | the model's code table at 60 GHz, then its rms phase and gain error from 57 to 64 GHz at −20, 25 and 85 °C, with the model fitted at each temperature | `doc/datasheet.rst` |
 | `make plots` | the datasheet's curves from the last sign-off run and the table map | `doc/*.png` |
 | `make area` | the area of the whole IP, from the drawn core's area and the other blocks' netlists | `doc/datasheet.rst` |
