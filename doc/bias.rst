@@ -88,7 +88,10 @@ The I and Q tails agree within 0.1 µA. What remains is the mirror ratio of a
 emitter drops moves it with the rsil corner (fast −1.5 %), and a rise of
 about 2 % from cold to hot.
 
-Power-on settling (``power_on``, schematic core):
+Power-on settling (``power_on``, schematic core), run before the bleed was
+merged. With the bleed, the output common mode settles at 8.6 ns at typical,
+8.2 ns at slow_cold, 7.9 ns at fast_cold and 9.2 ns at fast_hot, and the run
+stops at the end of the supply ramp at slow_hot (``signoff/pending``):
 
 .. list-table::
    :header-rows: 1
