@@ -55,7 +55,7 @@ if $probes > 0.5
 end
 
 * Power-on up to well past the first code step
-tran 1p 20n 0 10p
+tran 1p 20n 0 5p
 let out_cm = (v(out_p) + v(out_n)) / 2
 wrdata power_on.txt out_cm v(xdut.vbn) v(xdut.tail_i) v(xdut.tail_q) v(xdut.vbin) v(xdut.vga_ip) v(xdut.vref_sign) v(xdut.vref_mag) v(xdut.xbias.pgate) v(xdut.xbias.pcas)
 

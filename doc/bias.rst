@@ -89,9 +89,10 @@ emitter drops moves it with the rsil corner (fast −1.5 %), and a rise of
 about 2 % from cold to hot.
 
 Power-on settling (``power_on``, schematic core), run before the bleed was
-merged. With the bleed, the output common mode settles at 8.6 ns at typical,
-8.2 ns at slow_cold, 7.9 ns at fast_cold and 9.2 ns at fast_hot, and the run
-stops at the end of the supply ramp at slow_hot (``signoff/pending``):
+merged. With the bleed, and the step held to 5 ps because the slow_hot run
+stopped at the end of the supply ramp with 10 ps, the output common mode
+settles at 8.6 ns at typical, 8.2 ns at slow_cold, 8.8 ns at slow_hot, 7.9 ns
+at fast_cold and 9.2 ns at fast_hot:
 
 .. list-table::
    :header-rows: 1

@@ -336,14 +336,10 @@ The figures specified at typical alone:
 Power-on, from the supply and reference ramped from 0 in 1 ns with the codes
 held at state 0 (``make bias``, ``power_on``, core as a schematic, with the
 bleed): the output common mode is within 10 mV of its settled value after
-8.6 ns at typical, 8.2 ns at slow_cold, 7.9 ns at fast_cold and 9.2 ns at
-fast_hot. At slow_hot that testbench stops at the end of the supply ramp
-(timestep too small in the bias cell), so it gives no figure there; the
-``function`` testbench, which starts its codes 10 ns after the same ramp,
-counts all 16 states at every corner. The bleed itself is within 1 % of its
-value after 8.9 ns at typical and 10.4 ns at slow_cold, and never exceeds 0.77
-of its input transistor's current on the way (``make bleed``,
-``doc/bleed.rst``).
+8.6 ns at typical, 8.2 ns at slow_cold, 8.8 ns at slow_hot, 7.9 ns at
+fast_cold and 9.2 ns at fast_hot. The bleed itself is within 1 % of its value
+after 8.9 ns at typical and 10.4 ns at slow_cold, and never exceeds 0.77 of
+its input transistor's current on the way (``make bleed``, ``doc/bleed.rst``).
 
 Figures in bold miss their limit. The noise figure at slow_hot, the
 quadrature error and amplitude and the stretch noise figure are open, each

@@ -565,3 +565,55 @@ bleed moves the gain law, and the settled S-parameters already put state 7 at
 first drawn, 3.61° before the bleed). The transient adds 2.3 to 2.8°, of which
 about 0.4° comes from the wider bleed switches on the magnitude pins. This is
 still open and waits for the gain law to be retuned with the bleed.
+
+Diode legs left at 711 Ω under the bleed
+----------------------------------------
+
+With the code-following bleed in place and the diode legs still at 711 Ω,
+the extracted core's law read 0.49 LSB at typical (codes 3 and 4 at 3.45 and
+4.45) and its phase error 5.29°. A bled quad runs on less current at the low
+codes, so its own emitter drop is smaller and the legs over-correct there. The
+legs are now shorter, and the bleed weights and the fixed DAC units were
+retuned with them.
+
+Legs shortened alone
+--------------------
+
+Legs scaled to 0.7 of 711 Ω, with the DAC's fixed half-units halved,
+straightened the law at typical (0.15 LSB on the extracted core), but the
+mean gain at slow_hot fell to −10.68 dB, against the −10 dB limit. Legs at
+0.8 and above, with the old rsil and rhigh mix, gave the gain back but read
+0.41 to 0.47 LSB at slow_cold. The legs alone cannot hold both rows, so the
+gain was recovered elsewhere: quarter fixed units, an rsil-heavy leg mix and
+a shorter series match.
+
+Bleed moved onto codes 4 to 6
+-----------------------------
+
+Bleed weights of 14, 21 and 14 units (bits 0, 1 and 2) gave the lowest phase
+error at typical, 3.39° with the hybrid retuned, because code 3 then leads and
+codes 5 and 6 lag. The ``vga_law`` testbench read 0.38 LSB at slow_cold, with
+code 4 at 4.37 on its 35 units. At slow_cold the law of a code rises by about
+0.02 LSB for each unit of bleed that it carries. The weights are now 7, 17
+and 25 units, which keep codes 4 and 5 near their original 21 and 14 units.
+
+Amplitude taken out with the isolated-port loads
+------------------------------------------------
+
+A 26 Ω isolated-port load with 175 pH on the I side and 180 pH on the Q side
+cut the Q excess at 60 GHz to 0.10 dB and the 60 GHz phase error to 2.93°,
+but the quadrature bowed to −6.6° at 64 GHz and the worst phase error over
+the band was 3.81°. Above about 24 Ω the load bends the quadrature over the
+band faster than it moves it at 60 GHz. With the I match 3 pH longer than the
+Q match, at 21 to 22.5 Ω, slow_cold rose to 4.64 to 4.66° (quadrature
++4.4 to +4.8°).
+
+Power-on testbench stopped at slow_hot
+--------------------------------------
+
+With the bleed and the tail followers merged, ``power_on`` (core as a
+schematic) stopped at slow_hot at the end of the 1 ns supply ramp, with a
+timestep too small in the bias cell's follower QF, and gave no figure. The
+transient's step is now held to 5 ps, as in no other way of the deck, and the
+run ends at every corner with the same figures at the other four corners
+within 0.02 ns (``make bias``).
