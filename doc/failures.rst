@@ -563,8 +563,10 @@ states: states 7 and 15 landed at −11.8° and −11.4°, against ±11.25°. Th
 bleed moves the gain law, and the settled S-parameters already put state 7 at
 −9.0° from state 0 (phase error 5.36° rms at typical, 5.29° with the bleed as
 first drawn, 3.61° before the bleed). The transient adds 2.3 to 2.8°, of which
-about 0.4° comes from the wider bleed switches on the magnitude pins. This is
-still open and waits for the gain law to be retuned with the bleed.
+about 0.4° comes from the wider bleed switches on the magnitude pins. The gain
+law was then retuned with the bleed (diode legs, bleed weights, the DAC's
+fixed units and the hybrid), and the sign-off run counts 16 states at every
+corner, with a settled phase error of 4.26° at typical.
 
 Diode legs left at 711 Ω under the bleed
 ----------------------------------------
@@ -614,6 +616,6 @@ Power-on testbench stopped at slow_hot
 With the bleed and the tail followers merged, ``power_on`` (core as a
 schematic) stopped at slow_hot at the end of the 1 ns supply ramp, with a
 timestep too small in the bias cell's follower QF, and gave no figure. The
-transient's step is now held to 5 ps, as in no other way of the deck, and the
-run ends at every corner with the same figures at the other four corners
-within 0.02 ns (``make bias``).
+transient's step is now held to 5 ps. The run then ends at every corner, and
+the other four corners read within 0.02 ns of their 10 ps figures (``make
+bias``).
