@@ -259,7 +259,10 @@ minutes (136 s); the five `function` transients, 8.2 to 8.9 minutes each,
 end the rows. At the commit before the `model` testbench's gain-law seeds, a
 clean clone took 22.4 minutes on the same machine (with other simulations
 beside it for part of the run), and the project's CI run elsewhere took 29.5
-minutes (1770 s). `make sim` took 8.4 minutes on the same machine with the
+minutes (1770 s). With the bleed, a clean clone took 21.0 minutes (1260 s, at
+commit d5cb7db, with other simulations beside it for part of the run), of which
+the rows of `signoff/rubiqa.toml` took 12.9 minutes (774 s) and the three
+circuit faults 1.9 minutes (111 s). `make sim` took 8.4 minutes on the same machine with the
 seeds built, nearly all of it the `function` transient (8.1 minutes); it
 prints the 16-state table whatever the rows give, and exits with `signoff
 sim`'s status, which is 1 while a row misses at typical (today
