@@ -24,7 +24,9 @@ with the summing load between the two output channels. The picture
    * - Input pair (8 units a side)
      - One row, ABBA repeated, above the tail.
    * - Tail (20 units) and reference
-     - Three rows of seven, with the reference unit at the centre.
+     - Three rows of seven, with the reference unit at the centre. The bases
+       share the tail_base bus and trunk, and the reference collector has its
+       own tail_i bus and trunk.
    * - Row ends
      - An empty tile at each end of every row, with the gnd bus tap and no
        transistor. Dummy HBTs with no current stalled every operating point
@@ -128,6 +130,7 @@ elements on each net in ``build/extracted/interpolator.spice``, written by
      - ti
      - pd_ip
      - tail_i
+     - tail_base_i
      - bl_ip
      - bl_in
    * - 14.8
@@ -138,7 +141,8 @@ elements on each net in ``build/extracted/interpolator.spice``, written by
      - 28.8
      - 61.4
      - 28.4
-     - 38.0
+     - 4.0
+     - 34.5
      - 0.4
      - 0.4
 
