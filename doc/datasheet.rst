@@ -12,20 +12,25 @@ A lumped balun turns the input differential, and a lumped quadrature hybrid
 splits it into I and Q. Two Gilbert-type VGAs on npn13G2 weight I and Q and sum
 their collector currents into one resistive load. Each VGA's quad is steered
 by an inverse-tanh predistortion cell fed by a current-steering DAC in sg13_hv
-MOS, so that the 60 GHz gain of each path is linear in its code. The VGAs, the
-quads and the load form the interpolator core, which is the drawn part of the
-IP.
+MOS, so that the 60 GHz gain of each path is linear in its code. A PMOS
+bleed array on each VGA, switched by the magnitude pins, feeds the quad's
+common-emitter nodes with about 0.78·(7 − m)/7 of the input transistor's
+current at code magnitude m, so the quad of a VGA at code 0 runs on a fifth of
+its current and adds little noise. The VGAs, the quads, the bleed's isolating
+resistors and the load form the interpolator core, which is the drawn part of
+the IP.
 
 .. code-block:: text
 
                balun           hybrid + VGA input match   interpolator
     rf_in ──> [50 Ω to   ]──> [two lumped    ]──I──> [VGA I ]──┐
               [39 Ω diff ]    [90° hybrids   ]──Q──> [VGA Q ]──┴─> load ──> out_p, out_n
-                                                       ^    ^
-                                  predistortion I ─────┘    └──── predistortion Q
+                                                     ^  ^  ^  ^
+                           bleed I (i_mag2..0) ──────┘  │  │  └────── bleed Q (q_mag2..0)
+                                 predistortion I ───────┘  └──── predistortion Q
                                         ^                               ^
                                    DAC I (i_sign, i_mag2..0)       DAC Q (q_sign, q_mag2..0)
-                         bias (iref) ──> tails, input-pair bases, DAC unit current
+                         bias (iref) ──> tails, input-pair bases, DAC unit current, bleed gate
 
 Ports
 -----
@@ -43,7 +48,7 @@ Ports
      - RF input
    * - ``out_p``, ``out_n``
      - output
-     - DC coupled, about vcc − 0.6 V
+     - DC coupled, 0.26 to 0.65 V below vcc over the states and corners (``common_mode``)
      - Output into the next stage's 100 Ω differential input
    * - ``vcc``, ``gnd``
      - supply

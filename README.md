@@ -266,7 +266,8 @@ circuit faults 1.9 minutes (111 s). `make sim` took 8.4 minutes on the same mach
 seeds built, nearly all of it the `function` transient (8.1 minutes); it
 prints the 16-state table whatever the rows give, and exits with `signoff
 sim`'s status, which is 1 while a row misses at typical (today
-`quadrature_amplitude`, which `signoff/pending` lists).
+`quadrature_error` and `quadrature_amplitude`, which `signoff/pending`
+lists).
 
 ## Ports
 
