@@ -496,10 +496,10 @@ is raised by 20 % for its wiring.
      - 58 957 µm²
      - drawn
    * - Balun and hybrid
-     - 126 837 µm²
+     - 114 704 µm²
      - estimate, most of it the 14 inductors
-   * - Predistortion cells, DACs and bias
-     - 32 689 µm²
+   * - Predistortion cells, DACs, bias and bleed arrays
+     - 42 239 µm²
      - estimate
    * - Whole IP
      - about 0.22 mm²

@@ -33,8 +33,8 @@ MARGIN_UM = 2.0
 MOS_FACTOR = 4.0
 WIRING = 1.2
 FRONT_END = ("balun", "hybrid")
-BIAS_BLOCKS = ("predistortion", "dac", "bias")
-INSTANCES = {"balun": 1, "hybrid": 1, "predistortion": 2, "dac": 2, "bias": 1}
+BIAS_BLOCKS = ("predistortion", "dac", "bias", "bleed")
+INSTANCES = {"balun": 1, "hybrid": 1, "predistortion": 2, "dac": 2, "bias": 1, "bleed": 2}
 
 
 class AreaError(ValueError):
