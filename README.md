@@ -262,7 +262,8 @@ beside it for part of the run), and the project's CI run elsewhere took 29.5
 minutes (1770 s). With the bleed, a clean clone took 21.0 minutes (1260 s, at
 commit d5cb7db, with other simulations beside it for part of the run), of which
 the rows of `signoff/rubiqa.toml` took 12.9 minutes (774 s) and the three
-circuit faults 1.9 minutes (111 s). `make sim` took 8.4 minutes on the same machine with the
+circuit faults 1.9 minutes (111 s), and 13.8 minutes (826 s, at commit
+00eab64) with nothing else running. `make sim` took 8.4 minutes on the same machine with the
 seeds built, nearly all of it the `function` transient (8.1 minutes); it
 prints the 16-state table whatever the rows give, and exits with `signoff
 sim`'s status, which is 1 while a row misses at typical (today
