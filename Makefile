@@ -17,7 +17,13 @@ setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 	mkdir -p $(HOME)/.xschem
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/fixture_leaves.spice
+
+# Undrawn leaves as subcircuits, the fixture of the drawn core's own sign-off
+FIXTURE_LEAVES := $(filter-out build/netlist/interpolator.spice,$(NETLISTS))
+
+build/netlist/fixture_leaves.spice: $(FIXTURE_LEAVES) scripts/fixture.py scripts/seed.py
+	$(PYTHON) scripts/fixture.py $(FIXTURE_LEAVES) --output $@
 
 # Netlist one leaf at a time from cells/, where the project's own symbols are found.
 # xschem runs that start together can drop a netlist.

@@ -619,3 +619,16 @@ timestep too small in the bias cell's follower QF, and gave no figure. The
 transient's step is now held to 5 ps. The run then ends at every corner, and
 the other four corners read within 0.02 ns of their 10 ps figures (``make
 bias``).
+
+Drawn core's row judged on the undrawn leaves
+---------------------------------------------
+
+``signoff/interpolator.toml`` listed the balun, hybrid, predistortion, DAC,
+bias and bleed with ``layout = ""``, so signoff failed the drawn core's
+``phase_error`` row as "on the schematic", and ``signoff/pending`` carried it
+as a fault of the tool. A configuration of kind analog judges a row on the
+layout of every cell that it lists, so the fault was the configuration's. It
+now lists the interpolator alone, and the undrawn leaves come in as the
+bench's fixture from ``build/netlist/fixture_leaves.spice`` with the inductor
+model; ``signoff run signoff/interpolator.toml`` ends SIGNOFF PASS and the row
+is gone from ``signoff/pending``.

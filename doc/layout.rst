@@ -97,8 +97,9 @@ Sign-off
 ``signoff run signoff/interpolator.toml`` runs the kit's KLayout DRC, the
 netgen LVS match, the C-only extraction and the one row of the drawn core,
 ``phase_error`` on the ``sparam`` testbench with the extracted core in the
-chain. The other blocks are not drawn, as the architecture has it, and stay
-schematics there. The core measures 285.2 µm by 206.8 µm
+chain. It lists the drawn core alone. The other blocks are not drawn, as the
+architecture has it, and are the bench's fixture, included from
+``build/netlist/fixture_leaves.spice``; the run ends SIGNOFF PASS. The core measures 285.2 µm by 206.8 µm
 (``interpolator.area_um2`` = 58957), the same as before the bleed resistors,
 which fit inside it. ``signoff run signoff/interpolator.toml --only drc,lvs
 -j 2`` gives zero DRC errors and an LVS match with 240 devices on each side.

@@ -67,10 +67,13 @@ diode units in one bank of the Q predistortion cell raise the phase error to
 mag1 bit wired to split equally raises the rms gain error to 1.49 to 1.59 dB
 (`doc/design_review.rst`, case 10).
 
-The drawn core alone (`signoff run signoff/interpolator.toml`): zero DRC
-errors, LVS match, area 58957 µm², and its phase error with the extracted core
-as in the table above. The planted layout fault (one
-quad collector on the other output) is refused by LVS.
+The drawn core alone (`signoff run signoff/interpolator.toml`) ends SIGNOFF
+PASS: zero DRC errors, LVS match, area 58957 µm², and its phase error with the
+extracted core as in the table above (4.41° at worst, fast_cold). The planted
+layout fault (one quad collector on the other output) is refused by LVS. That
+configuration lists the interpolator alone; the undrawn leaves
+(`build/netlist/fixture_leaves.spice`, written by `scripts/fixture.py`) and the
+inductor model are its bench's fixture, included through `[spice] include`.
 
 The 16 nominal states at 60 GHz, extracted core, typical, from the same
 sign-off run (`python3 scripts/states.py build/signoff/rubiqa/spec/sparam/typical`,
