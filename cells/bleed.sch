@@ -15,7 +15,7 @@ C {iopin.sym} -400 -320 0 0 {name=p8 lab=gnd}
 T {The symbol passes only w, l, ng and m, so the kit's subcircuit derives as, ad, ps and pd from w and ng} -200 -700 0 0 0.2 0.2 {}
 T {Each source feeds its node through a switch whose gate is the magnitude pin: a low pin turns its weight on, so the array gives 7 - m units} -200 -680 0 0 0.2 0.2 {}
 T {The switch sits below its source, so an off source only pulls its drain up to vcc and no node floats in DC} -200 -660 0 0 0.2 0.2 {}
-T {A unit is 1.5 um by 0.5 um at 50 uA (VSG near 1.3 V). Bits 0, 1 and 2 weigh 7, 17 and 25 units, 49 at code 0} -200 -640 0 0 0.2 0.2 {}
+T {A unit is 1.5 um by 0.5 um at 50 uA (VSG 1.66 V at typical). Bits 0, 1 and 2 weigh 7, 17 and 25 units, 49 at code 0} -200 -640 0 0 0.2 0.2 {}
 T {The vga_law bench at slow_cold moves up about 0.02 LSB for every unit that a code carries, so codes 4 and 5 get the least that the law allows and code 3 the rest} -200 -620 0 0 0.2 0.2 {}
 T {Switches of 2 um a unit at the 0.4 um minimum length drop 0.25 V at slow_hot (code 0), which leaves every source 90 mV in saturation. At 1 um a unit they were in triode there} -200 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -500 0 0 {name=MSW2P l=0.4u w=50u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}

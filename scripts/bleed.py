@@ -445,8 +445,7 @@ def main(argv=None):
     except (CheckError, netlist.NetlistError, KeyError, OSError, subprocess.TimeoutExpired) as error:
         print(f"bleed: {args.check} failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.print_figures(figures)
     return 0
 
 

@@ -262,6 +262,12 @@ BENCHES = {
 }
 
 
+def print_figures(figures):
+    """Print each figure as the sign-off reads it, one 'name = value' line."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -273,8 +279,7 @@ def main(argv=None):
     except (DataError, rfmeas.MeasurementError, netlist.NetlistError) as error:
         print(f"post: {args.bench} failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
