@@ -632,3 +632,14 @@ now lists the interpolator alone, and the undrawn leaves come in as the
 bench's fixture from ``build/netlist/fixture_leaves.spice`` with the inductor
 model; ``signoff run signoff/interpolator.toml`` ends SIGNOFF PASS and the row
 is gone from ``signoff/pending``.
+
+Seeds cut off at a long port list
+---------------------------------
+
+Once the interpolator had the bleed and tail-base ports, xschem wrote its port
+list over two lines, the second a commented continuation (``*+ bl_qn vcc
+gnd``). ``scripts/seed.py`` restored only the ``**.subckt`` line, so the seed
+deck of the schematic core stopped with "too many parameters for subcircuit
+type interpolator". It now restores the continuation lines after the
+``.subckt`` line too, with a test of its own; ``scripts/fixture.py`` reads the
+leaves the same way.
