@@ -31,7 +31,9 @@ while searching
   alterparam amplitude = $&amplitude
   reset
   .include $ROOT/benches/code.ctl
-  tran 1p 0.5n 0 10p
+  * Hold the step fixed: Gear's damping at 60 GHz follows the step, and a free
+  * step runs longer at the small reference level, which under-reads compression.
+  tran 0.25p 0.5n 0 0.25p
   set index = "$&run"
   wrdata p1db_{$index}.txt v(out_p) v(out_n)
 
@@ -39,7 +41,7 @@ while searching
   linearize v(out_p) v(out_n)
   let output = v(out_p) - v(out_n)
   let last = length(time) - 1
-  let first = last - 300
+  let first = last - 1200
   let window = output[first, last - 1]
   let clock = time[first, last - 1]
   let in_phase = mean(window * cos(2 * pi * 60e9 * clock))

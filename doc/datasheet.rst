@@ -257,7 +257,8 @@ HBT corners at 3.135 V, and fast is ff with the fast ones at 3.465 V; cold is
      - 16
      - 16
      - extracted, ``function``
-   * - Highest HBT collector-emitter voltage (at most 1.5 V)
+   * - Highest HBT collector-emitter voltage, at the operating point of each
+       state (at most 1.5 V)
      - 1.20 V
      - 1.32 V
      - 1.04 V
@@ -300,6 +301,10 @@ HBT corners at 3.135 V, and fast is ff with the fast ones at 3.465 V; cold is
      - 3.45°
      - model, ``model``
 
+A code change that swaps the I and Q paths briefly lifts the VCE of core HBTs
+past 1.5 V at fast_cold, for some tens of picoseconds, and further with stiffer
+pin drivers.
+
 The figures specified at typical alone:
 
 .. list-table::
@@ -315,7 +320,7 @@ The figures specified at typical alone:
      - extracted, ``power``
    * - Input P1dB, 0° state
      - at least −15 dBm
-     - −6.55 dBm
+     - −7.53 dBm
      - extracted, ``p1db``
    * - Noise figure, stretch
      - at most 13 dB

@@ -229,6 +229,12 @@ listed. Its findings and their status:
        −10 and −5 dBm, then a halved bracket down to 0.5 dB (seven levels,
        2.8 minutes at typical).
      - Locked row ``input_p1db``; the CI time in the README.
+   * - C5
+     - A free transient step ran the −30 dBm reference on longer steps, which
+       Gear damps more at 60 GHz, so compression read low.
+     - low
+     - ``p1db`` and ``model`` hold the step at 0.25 ps.
+     - ``p1db`` at typical: −7.53 dBm, met.
 
 Review of the new direction
 ---------------------------

@@ -117,7 +117,7 @@ def compression_body():
 
 
 def compression_control(root, seeded, prefix):
-    """A 0.5 ns tone at each level in state 0, from a reset operating point."""
+    """A 0.5 ns tone at each level in state 0, from a reset operating point, on the p1db testbench's fixed step."""
     levels = " ".join(f"({level:g})" for level in LEVELS_DBM)
     lines = ["let code_i = 7", "let code_q = 0"]
     if seeded:
@@ -125,7 +125,7 @@ def compression_control(root, seeded, prefix):
     lines += [f"compose levels values {levels}", "let index = 0", f"while index < {len(LEVELS_DBM)}",
               "let level = levels[index]", "let amplitude = sqrt(8 * 50 * 1e-3 * 10^(level / 10))",
               "alterparam amplitude = $&amplitude", "reset", f".include {root}/benches/code.ctl",
-              "tran 1p 0.5n 0 10p", 'set run = "$&index"', f"wrdata {prefix}_{{$run}}.txt v(out_p) v(out_n)",
+              "tran 0.25p 0.5n 0 0.25p", 'set run = "$&index"', f"wrdata {prefix}_{{$run}}.txt v(out_p) v(out_n)",
               "let index = index + 1", "end"]
     return lines
 

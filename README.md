@@ -47,8 +47,8 @@ figure, the 100 mismatch samples of `sparam` included.
 | Noise figure at 60 GHz, worst state | at most 16 dB | 14.47 dB | 17.81 dB (slow_hot), open; 15.03 dB (slow_cold) | `noise` |
 | Noise figure, stretch | at most 13 dB | 14.47 dB, open (stretch, gates nothing) | (typical only) | `noise` |
 | Supply power | at most 55 mW | 54.5 mW | (typical only) | `power` |
-| Input P1dB, 0° state | at least −15 dBm | −6.55 dBm | (typical only) | `p1db` |
-| Highest HBT VCE | at most 1.5 V | 1.20 V | 1.38 V (fast_cold) | `function` |
+| Input P1dB, 0° state | at least −15 dBm | −7.53 dBm | (typical only) | `p1db` |
+| Highest HBT VCE, at the operating point of each state | at most 1.5 V | 1.20 V | 1.38 V (fast_cold) | `function` |
 | States in their bins, live code switching | 16 | 16 | 16 at every corner | `function` |
 | Stability factor µ, 1 to 150 GHz | at least 1 | 1.10 | 1.09 (fast_hot) | `stability` |
 | Phase drift, 25 to 85 °C (stretch) | at most 7° | 0.74° | (typical only) | `drift` |
@@ -315,11 +315,12 @@ from a 100 µA bench source. The figures follow these definitions.
   16 codes are stepped through the pins, 0.75 ns each. A state counts when its
   phase lies within ±11.25° of k·22.5° and its amplitude within 3 dB of the
   mean, measured over the last 0.2 ns of the state.
-- Input P1dB: 0° state, a 0.5 ns tone a level, measured from 0.2 ns on. The
-  levels are −30 dBm (the small-signal reference), −10 dBm and −5 dBm, never
-  higher. Past 1 dB compression the bracket is halved until it is at most
-  0.5 dB wide, and the figure is interpolated in it. Without compression the
-  highest level is printed as a lower bound.
+- Input P1dB: 0° state, a 0.5 ns tone a level with the transient step held at
+  0.25 ps, measured from 0.2 ns on. The levels are −30 dBm (the small-signal
+  reference), −10 dBm and −5 dBm, never higher. Past 1 dB compression the
+  bracket is halved until it is at most 0.5 dB wide, and the figure is
+  interpolated in it. Without compression the highest level is printed as a
+  lower bound.
 - Stability: the Edwards-Sinsky µ factor from 1 to 150 GHz in all 16 states.
 - Model agreement: the phase of each state relative to state 0, model less
   transistors, as an rms over the 16 states at 60 GHz (57 and 64 GHz are
