@@ -150,7 +150,7 @@ Results from the sign-off run, `signoff run signoff/rubiqa.toml -j 8`
 | Model's own rms phase error at 60 GHz | at most 7° | 3.72° | 3.97° | 3.73° | 3.85° | 3.45° |
 | Transistors' rms phase error at 60 GHz | | 3.72° | 4.05° | 3.73° | 4.05° | 3.62° |
 | Mean gain at 60 GHz, model and transistors | | −5.54, −5.64 dB | −6.55, −6.64 dB | −9.26, −9.39 dB | −2.40, −2.48 dB | −5.07, −5.16 dB |
-| Compression at −5 dBm, model and transistors | | 1.55, 1.56 dB | 1.37, 1.38 dB | 0.60, 0.63 dB | 3.22, 3.24 dB | 1.67, 1.67 dB |
+| Compression at −5 dBm, model and transistors | | 1.84, 1.84 dB | 1.67, 1.67 dB | 0.90, 0.90 dB | 3.53, 3.53 dB | 1.93, 1.93 dB |
 
 The noise figure of state 0 is reproduced exactly, since the input noise is
 fitted to it. The model matches the ratio of the two paths best at 60 GHz,
