@@ -78,12 +78,12 @@ from fast_cold).
      - 16
      - 16
      - 16
-   * - Highest HBT VCE, V (1.5)
+   * - Highest HBT VCE at the states' operating points, V (1.5)
      - 1.15
      - 0.90
      - 1.01
      - 1.04
-   * - Lowest HBT VCE, V
+   * - Lowest HBT VCE at the states' operating points, V
      - 0.68
      - 0.64
      - 0.66
